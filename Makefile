@@ -1,0 +1,59 @@
+# ------------------------------------------------------------
+# Makefile  build, simulate and sign off the current-sense IP
+# ------------------------------------------------------------
+CONFIG  ?= signoff/dip_led_current_sense.toml
+BENCH   ?= loop
+CORNER  ?= tt
+PYTHON  ?= python3
+RUNS     = build/signoff/dip_led_current_sense/spec
+
+.PHONY: all rtl stimulus loop sim signoff test check clean
+
+all: rtl
+
+# ------------------------------------------------------------
+# Controller for d_cosim
+# ------------------------------------------------------------
+rtl: build/test_controller.vvp
+
+build/test_controller.vvp: rtl/test_controller.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ $^
+
+# ------------------------------------------------------------
+# Generated bench stimulus
+# ------------------------------------------------------------
+stimulus: benches/testmode_stimulus.spice
+
+benches/testmode_stimulus.spice: dip_led_current_sense/pattern.py
+	$(PYTHON) -m dip_led_current_sense.pattern > $@
+
+# ------------------------------------------------------------
+# Simulation
+# ------------------------------------------------------------
+loop: rtl
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+	$(PYTHON) -m dip_led_current_sense.plot $(RUNS)/loop build/loop.png
+
+sim: rtl
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# ------------------------------------------------------------
+# Checks
+# ------------------------------------------------------------
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config | tee build/signoff_$$(basename $$config .toml).log; \
+	  tail -n 1 build/signoff_$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)$$' || exit 1; \
+	done
+
+check: rtl stimulus test signoff
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

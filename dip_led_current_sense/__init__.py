@@ -1,0 +1,1 @@
+"""dip_led_current_sense: measurements, model and tester of the current-sense IP."""

@@ -1,0 +1,136 @@
+===========================================
+dip_led_current_sense design review
+===========================================
+
+The plan was reviewed before any design work by reviewers who had no part in
+it and read only the specification and the plan. Each finding below was shown
+with a failing case, and the plan was fixed before the first circuit. A second
+reading of the plan later added finding S1. The table lists each finding with
+its severity, its fix, the test or run that covers it and the state of that test
+on the schematic.
+
+1. Findings
+===========
+
+The findings and their coverage are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 16 14
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - R1
+     - A high-gain first stage rests at a rail between trips, so it recovers
+       in 280 ns to 840 ns at 7 mV/us instead of 110 ns, and the slow lower
+       trip skews the average current by about 4 mV.
+     - Serious
+     - Diode-loaded PMOS preamplifier of gain 4, a lossy decision stage and a
+       gain stage referred to an inverter-threshold replica. Both delays are
+       budgeted from the real pre-trip state.
+     - delay row (td_ns, td_low_ns printed), iavg rows
+     - runs; see the results table of the README
+   * - R2
+     - VDD18 lost while regulating leaves the level-shifter latches holding
+       DRV_EN high, and at power-up without VDD18 the latches resolve at random.
+     - Serious
+     - VDD18-present monitor in the VIN domain clamps every shifter low, and the
+       latches power up low.
+     - supply bench, project rows supply_loss_stop and supply_absent_pulses
+     - runs; see the README
+   * - R3
+     - A reference left in its zero-current state reads 0 % error against its
+       own later value, and DRV can read high through leakage.
+     - Serious
+     - bias_err_pct compares the current at 50 us with the deck's own operating
+       point, bias_ua prints that point, and drv_high_us counts only a DRV high
+       of 1 us with the reference within 5 %.
+     - startup rows and the project row startup_bias_current; the planted
+       fault on the start-up branch is not built yet
+     - rows run; fault pending
+   * - R4
+     - The offset budget left out sink mismatch through R1 + 1/gm1, load
+       mismatch and resistor heads, for 1.70 mV in all.
+     - Moderate
+     - M1/M2 at W/L 25 in weak inversion, long sinks, 3 um wide segments.
+     - offset_sigma row (30 samples at tt)
+     - runs; see the README
+   * - R5
+     - A slow ramp places the static trip 0.2 mV to 0.3 mV high and credits
+       30 ns to 45 ns of delay; a ramp started 1 mV below the trip starts in
+       the linear range.
+     - Moderate
+     - Static trip by .dc sweeps in the forced states, and the inductor's own
+       ramp from 0.935 A, below the lower trip.
+     - delay bench
+     - as built
+   * - R6
+     - An inductor's initial condition needs uic, and with uic the current
+       freewheels to 0.65 A while the bias starts.
+     - Moderate
+     - Operating point with DIM low and 1 A held by a current source that steps
+       to 0; a DRV rise counter stops the run at six whole cycles, and the
+       figures fail with fewer.
+     - loop bench
+     - as built
+   * - R7
+     - At the upper trip M10 is a fully-on nfet_g5v0d10v5, whose thermal noise
+       the kit gives negative, so .noise reads low or nan.
+     - Moderate
+     - Noise taken in the M10-off state, without the power switch, failing on a
+       negative or non-finite density, labelled an estimate.
+     - model bench
+     - not built yet
+   * - R8
+     - A tester that aborts a code and toggles DIM leaves stale bits that form
+       A5A5, and a key match during the reset release is lost.
+     - Moderate
+     - The shift register resets with the mode register, an invalid command
+       clears nothing, a match is ignored in reset, and two idle TCK cycles
+       follow DIM falling.
+     - controller's self-checking bench
+     - not built yet
+   * - R9
+     - The models configuration alone ran about 33 minutes with the plan's run
+       times.
+     - Moderate
+     - Circuit faults aim at rows run at tt alone, start-up stops at 60 us, and
+       the model has 300 s.
+     - wall time of the CI run, in the README
+     - recorded
+   * - R10
+     - With its well on its source, the comparator pair leaves saturation at a
+       0.21 V input at ff_hot, for 2.5 mV to 4 mV of offset.
+     - Moderate
+     - The pair's n-well is on VIN.
+     - hysteresis and iavg rows at ss_hot and ff_hot; corner crossings
+     - rows run; crossings not run yet
+   * - R11
+     - The reference current moves from 0.6 to 1.7 times nominal over the
+       corners (1.93 times at ff_hot on the schematic).
+     - Moderate
+     - Speed budgets hold at 0.6 times bias and current budgets at 1.7 times.
+     - delay row at ss_cold
+     - runs; see the README
+   * - R12
+     - A 95 um M10 holds 0.5 pC, and opening it at the upper trip kicks ISNS
+       down 40 mV to 65 mV, which can re-trip the comparator.
+     - Moderate
+     - R4 of about 40 kohm lets M10 be 28 um wide for 82 ohm at ss_hot, with a
+       half-size dummy and a slowed gate edge (0.23 mV kick at tt).
+     - loop and trip benches fail on a DRV pulse under 300 ns
+     - as built
+   * - S1
+     - A production verdict from the mean of the static trips passes a part at
+       203.0 mV and 183.2 mV (0.966 A), which delivers 0.959 A at VIN 4.5 V once
+       the trip delays act on the real slopes.
+     - Serious
+     - The tester predicts the average current as the static mean plus the
+       model's delay term at VIN 4.5, 5.0 and 5.5 V, and passes a part only if
+       all three lie within 4 %. The borderline part above is a test case.
+     - Python tester and its tests
+     - not built yet

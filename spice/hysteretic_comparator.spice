@@ -1,0 +1,131 @@
+* ------------------------------------------------------------
+* hysteretic_comparator.spice  two-stage comparator with R4/R5 hysteresis
+* ------------------------------------------------------------
+
+.subckt hysteretic_comparator VIN GND VBP VBPC VBN REF ISNS FORCE_EN FORCE_VAL COMP HYS
+
+* ------------------------------------------------------------
+* Conversion resistor R4 (19 units) and R5 (2 units)
+* ------------------------------------------------------------
+xr4_01 ISNS   r4_01  GND sky130_fd_pr__res_high_po w=3 l=18  $ same segment as R1
+xr4_02 r4_01  r4_02  GND sky130_fd_pr__res_high_po w=3 l=18
+xr4_03 r4_02  r4_03  GND sky130_fd_pr__res_high_po w=3 l=18
+xr4_04 r4_03  r4_04  GND sky130_fd_pr__res_high_po w=3 l=18
+xr4_05 r4_04  r4_05  GND sky130_fd_pr__res_high_po w=3 l=18
+xr4_06 r4_05  r4_06  GND sky130_fd_pr__res_high_po w=3 l=18
+xr4_07 r4_06  r4_07  GND sky130_fd_pr__res_high_po w=3 l=18
+xr4_08 r4_07  r4_08  GND sky130_fd_pr__res_high_po w=3 l=18
+xr4_09 r4_08  r4_09  GND sky130_fd_pr__res_high_po w=3 l=18
+xr4_10 r4_09  r4_10  GND sky130_fd_pr__res_high_po w=3 l=18
+xr4_11 r4_10  r4_11  GND sky130_fd_pr__res_high_po w=3 l=18
+xr4_12 r4_11  r4_12  GND sky130_fd_pr__res_high_po w=3 l=18
+xr4_13 r4_12  r4_13  GND sky130_fd_pr__res_high_po w=3 l=18
+xr4_14 r4_13  r4_14  GND sky130_fd_pr__res_high_po w=3 l=18
+xr4_15 r4_14  r4_15  GND sky130_fd_pr__res_high_po w=3 l=18
+xr4_16 r4_15  r4_16  GND sky130_fd_pr__res_high_po w=3 l=18
+xr4_17 r4_16  r4_17  GND sky130_fd_pr__res_high_po w=3 l=18
+xr4_18 r4_17  r4_18  GND sky130_fd_pr__res_high_po w=3 l=18
+xr4_19 r4_18  MID    GND sky130_fd_pr__res_high_po w=3 l=18
+xr5_01 MID    r5_01  GND sky130_fd_pr__res_high_po w=3 l=18
+xr5_02 r5_01  GND    GND sky130_fd_pr__res_high_po w=3 l=18
+
+* ------------------------------------------------------------
+* Hysteresis switch M10 and charge-cancelling dummy
+* ------------------------------------------------------------
+xm10  MID HYS   GND GND sky130_fd_pr__nfet_g5v0d10v5 w=28 l=0.5 nf=2 ad=8.12 as=8.12 pd=56.58 ps=56.58  $ under 95 ohm at ss_hot
+xm10d MID hys_b MID GND sky130_fd_pr__nfet_g5v0d10v5 w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ half-size dummy
+
+* ------------------------------------------------------------
+* Stage 1: PMOS preamplifier, diode loads
+* ------------------------------------------------------------
+xp1t  tail1_c VBP  VIN     VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 10 uA tail
+xp1c  tail1   VBPC tail1_c VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* The pair's n-well is on VIN, not on its source, to keep it saturated
+* with a 0.21 V input at ff_hot.
+xp1s  pre_sense ISNS tail1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58  $ WL 400 for offset
+xp1r  pre_ref   REF  tail1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58
+
+xn1s  pre_sense pre_sense GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ gain near 4
+xn1r  pre_ref   pre_ref   GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ gain near 4
+
+* ------------------------------------------------------------
+* Stage 2: mirror-loaded decision stage
+* ------------------------------------------------------------
+xp2t  tail2_c VBP  VIN     VIN sky130_fd_pr__pfet_g5v0d10v5 w=6 l=10 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 6 uA tail
+xp2c  tail2   VBPC tail2_c VIN sky130_fd_pr__pfet_g5v0d10v5 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* The pair's well is tied to its source to keep the tail in saturation at 4.5 V.
+xp2s  dec_out    pre_sense tail2 tail2 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xp2r  dec_mirror pre_ref   tail2 tail2 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+xn2r  dec_mirror dec_mirror GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn2s  dec_out    dec_mirror GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Triode shunt across the mirror holds the stage gain near 5. A lossless
+* output node would sit at a rail between trips and integrate the slow
+* ramp, which adds hundreds of ns of delay.
+xn2d1 dec_out    VIN dec_shunt1 GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xn2d2 dec_shunt1 VIN dec_mirror GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* ------------------------------------------------------------
+* Gain stage and output inverters
+* ------------------------------------------------------------
+xp3t  gain_c   VBP     VIN    VIN sky130_fd_pr__pfet_g5v0d10v5 w=3 l=10 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 3 uA load
+xp3c  gain_out VBPC    gain_c VIN sky130_fd_pr__pfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xn3   gain_out dec_out GND    GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ replica of mirror density
+
+* The shunt ties the gain node to a replica of the first inverter's
+* threshold, so the node crosses that threshold at the balance point
+* and tracks the ramp instead of slewing from a rail. A shorter shunt
+* is faster but leaves the node inside the inverter's conduction range
+* between trips and raises the supply current.
+
+xp3s  gain_out GND     trip_ref VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ sets gain and swing
+xp3r  trip_ref trip_ref VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ threshold replica
+xn3r  trip_ref trip_ref GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ threshold replica
+
+xp4   comp_b gain_out VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ same W/L ratio as replica
+xn4   comp_b gain_out GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp5   COMP   comp_b   VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ drives about 50 fF
+xn5   COMP   comp_b   GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ------------------------------------------------------------
+* Hysteresis select: HYS = FORCE_EN ? FORCE_VAL : COMP
+* ------------------------------------------------------------
+xp6   force_en_b FORCE_EN VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn6   force_en_b FORCE_EN GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+xp7a  sel_force FORCE_EN  VIN     VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp7b  sel_force FORCE_VAL VIN     VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn7a  sel_force FORCE_EN  nand7   GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn7b  nand7     FORCE_VAL GND     GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+xp8a  sel_comp force_en_b VIN   VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp8b  sel_comp COMP       VIN   VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn8a  sel_comp force_en_b nand8 GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn8b  nand8    COMP       GND   GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Long-L output NAND slows the M10 gate edge. A fast opening edge on the
+* wide switch kicks ISNS down and can re-trip the comparator.
+xp9a  HYS   sel_force VIN   VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp9b  HYS   sel_comp  VIN   VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn9a  HYS   sel_force nand9 GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn9b  nand9 sel_comp  GND   GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* dummy gate drive
+xp10  hys_b HYS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn10  hys_b HYS GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* ------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------
+* VBN is part of the shared bias interface and is not used here.
+cw_isns  ISNS      GND 10f
+cw_ref   REF       GND 10f
+cw_comp  COMP      GND 10f
+cw_hys   HYS       GND 10f
+cw_fen   FORCE_EN  GND 5f
+cw_fval  FORCE_VAL GND 5f
+
+.ends hysteretic_comparator

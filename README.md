@@ -1,0 +1,53 @@
+# dip_led_current_sense
+
+dip_led_current_sense is the hysteretic current-sense and control IP of a 5 V buck LED driver, built on the 5 V devices of SKY130 (g5v0d10v5). It holds the average LED current at 1.000 A within 4 % over VIN 4.5 to 5.5 V, process and -40 to 105 C. A cascode high-side sensor turns the drop on the 0.2 ohm sense resistor into a current ISNS. The comparator converts ISNS back to a voltage on R4 + R5 and compares it with a single 210 mV reference, and its own output shorts R5 through M10 while the switch is on. The two trip points at the sense resistor are therefore 210 mV and 190 mV (1.05 A and 0.95 A), set by ratios of like resistors. A SystemVerilog controller on the 1.8 V supply enters a production test mode on a serial code, forces each hysteresis state and routes it to TESTOUT.
+
+## 1. Block diagram
+
+```
+ VIN ──┬── Rsense 0.2 ohm ──┬── CS ── LED ── 56 uH ── SW ── switch ── GND
+       │                    │                          └── Schottky to VIN
+ ┌─────┴────────────────────┴────────────── led_current_sense ─────────┐
+ │ bias_reference ── VBP VBPC VBN VBNC ──┐                            │
+ │                                       v                            │
+ │ high_side_sensor (VIN, CS) ── ISNS ─> hysteretic_comparator <── REF │
+ │                                       │  R4, R5, M10 (HYS)         │
+ │                                       ├─ COMP ─> drive_buffer ─────┼─> DRV ─> switch driver
+ │                                       └─ COMP, HYS ─> test_mux ────┼─> TESTOUT
+ │ logic_supply_monitor ── VDD18_OK ─> level_shifter x4               │
+ └──────────────────────────────────────────^─────────────────────────┘
+                 DRV_EN FORCE_EN FORCE_VAL SEL (1.8 V)
+ TCK TM RSTN DIM ──> test_controller (SystemVerilog, VDD18)
+```
+
+## 2. Results
+
+RESULTS_TABLE
+
+## 3. Commands
+
+The main job simulates the whole converter at the typical corner, prints the average LED current and writes `build/loop.png` with the inductor current and DRV:
+
+    make loop
+
+The tests are the project's pytest suite, the whole `signoff run` on every configuration in `signoff/`, and the list of open items. This is what `.ci/run` calls after installing what it needs:
+
+    make check
+
+While designing, one bench at one corner is run by `make sim BENCH=delay CORNER=ss_cold`.
+
+## 4. Tools
+
+The sign-off command `signoff` is required. It judges every bench against the specification's limits, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`, which CI prints. The simulations need ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 (the controller runs as its RTL through d_cosim), the SKY130 PDK under `PDK_ROOT`, GNU make, and Python 3.11 with numpy and pytest (matplotlib for the plot of `make loop`).
+
+## 5. Repository
+
+| Folder | Content |
+|---|---|
+| `spice/` | one subcircuit a file, and the analog top `led_current_sense` |
+| `rtl/` | the test controller |
+| `benches/` | the sign-off decks, the board parts and the controller's cosimulation |
+| `dip_led_current_sense/` | waveform measurements, the test-code generator and the plot |
+| `signoff/` | the sign-off configuration, the locked limits and the open list |
+| `doc/` | design review table and design notes |
+| `tests/` | pytest tests of the measurements and the generator |
