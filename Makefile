@@ -5,7 +5,7 @@ CONFIG  ?= signoff/dip_led_current_sense.toml
 BENCH   ?= loop
 CORNER  ?= tt
 PYTHON  ?= python3
-RUNS     = build/signoff/dip_led_current_sense/spec
+LOOP_RUN = build/signoff/dip_led_current_sense.sim.loop/spec/loop/$(CORNER)_vdd_5.0
 
 .PHONY: all rtl stimulus loop sim signoff test check clean
 
@@ -33,7 +33,7 @@ benches/testmode_stimulus.spice: dip_led_current_sense/pattern.py
 # ------------------------------------------------------------
 loop: rtl
 	signoff sim $(CONFIG) loop --corner $(CORNER)
-	$(PYTHON) -m dip_led_current_sense.plot $(RUNS)/loop build/loop.png
+	$(PYTHON) -m dip_led_current_sense.plot $(LOOP_RUN) build/loop.png
 
 sim: rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

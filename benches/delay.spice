@@ -47,10 +47,11 @@ ihold    SW VIN dc 1 pwl(0 0.935 10n 0)
 save v(vin) v(cs) v(drv) v(half) v(xdut.comp)
 
 * Each .dc point of this circuit needs gmin stepping, so each trip is found by
-* a coarse sweep of 2 mA steps and then a fine one of 0.1 mA around it.
+* a coarse sweep of 2 mA steps over 206 to 214 mV (186 to 194 mV for the
+* lower trip) and then a fine one of 0.1 mA around it.
 
 * static upper trip, M10 forced on
-dc ihold 1.0 1.1 0.002
+dc ihold 1.03 1.07 0.002
 meas dc coarse_high when v(xdut.comp)=v(half) fall=1
 let fine_start = coarse_high - 0.002
 let fine_stop = coarse_high + 0.002
@@ -61,7 +62,7 @@ set static_high = "$&static_high"
 
 * static lower trip, M10 forced off
 alter vforce_val dc=0
-dc ihold 1.0 0.9 -0.002
+dc ihold 0.97 0.93 -0.002
 meas dc coarse_low when v(xdut.comp)=v(half) rise=1
 let fine_start = coarse_low + 0.002
 let fine_stop = coarse_low - 0.002
@@ -72,7 +73,7 @@ set static_low = "$&static_low"
 
 * normal mode on the inductor's ramp
 alter vforce_en dc=0
-tran 1n 8u
+tran 5n 8u
 let sense = v(vin) - v(cs)
 meas tran cross_high when sense=$static_high rise=1
 meas tran drv_fall   when v(drv)=v(half) fall=1

@@ -121,9 +121,11 @@ the cosimulated controller.
 In the delay bench each .dc point of the whole IP fell back to gmin stepping,
 so a 1000-point sweep took over three minutes. The reference alone shows it on
 some points, and the start-up branch and the cascode gate lines both take part.
-The static trips are now found by a coarse sweep of 2 mA steps and a fine sweep
-of 0.1 mA steps around the coarse crossing. The cause in the reference is not
-yet removed.
+The static trips are now found by a coarse sweep of 2 mA steps over 206 mV to
+214 mV (186 mV to 194 mV for the lower trip) and a fine sweep of 0.1 mA steps
+around the coarse crossing, and the transient takes 5 ns steps. The delay bench
+then took 67 s at ss_hot, against 137 s in the first whole sign-off run. The
+cause in the reference is not yet removed.
 
 15. Switch turn-off at the cold corners
 =======================================
