@@ -48,7 +48,7 @@ signoff: rtl
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config | tee build/signoff_$$(basename $$config .toml).log; \
-	  tail -n 1 build/signoff_$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)$$' || exit 1; \
+	  tail -n 1 build/signoff_$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || exit 1; \
 	done
 
 check: rtl stimulus test signoff

@@ -22,7 +22,37 @@ dip_led_current_sense is the hysteretic current-sense and control IP of a 5 V bu
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure below comes from the whole `signoff run signoff/dip_led_current_sense.toml` made by `.ci/run` on a clean clone on 2026-12-22, on the schematic (no block is drawn yet, so nothing is extracted). The verdict of that run was `SIGNOFF OPEN`: every row with a bench passed, and the rows whose parts are not built yet stand in `signoff/pending`. The worst value over the corners is given, with the corner where it fell.
+
+| Row | Figure | Limit | Worst value | At | Range over corners |
+|---|---|---|---|---|---|
+| iavg | loop.iavg_a | 0.96 to 1.04 A | 0.9937 A | ss_hot, VIN 4.5 V | 0.9937 to 0.9966 A (15 runs) |
+| iavg_typical | loop.iavg_a | 0.96 to 1.04 A | 0.9941 A | tt, VIN 5.0 V | |
+| offset_sigma | trip.vhi_mv | sigma at most 2 mV | 1.33 mV | tt, 30 samples | mean 209.39 mV |
+| hysteresis | testmode.hys_mv | 17 to 23 mV | 19.71 mV | ff_hot | 19.71 to 19.95 mV |
+| trip_match | testmode.match_mv | at most 1 mV | 0.006 mV | tt | |
+| delay | delay.td_ns | at most 200 ns | 130.6 ns | ss_hot, VIN 5.5 V | 89.6 to 130.6 ns |
+| startup_bias | startup.bias_err_pct | at most 5 % | 0.35 % | ss_cold, VIN 4.5 V | |
+| startup_drv | startup.drv_high_us | at most 50 us | 10.58 us | ss_cold, VIN 4.5 V | 9.40 to 10.58 us |
+| sensor_stability | stability.pm_deg | at least 45 deg | 51.3 deg | ff_cold | 51.3 to 59.5 deg |
+| quiescent | iq.iq_ua | at most 80 uA | 49.6 uA | tt | |
+| quiescent_stretch | iq.iq_ua | at most 40 uA (stretch) | 49.6 uA, missed | tt | |
+| supply_loss_stop (project) | supply.drv_stop_us | at most 1 us | 0.45 us | ss_cold | 0.21 to 0.45 us |
+| supply_absent_pulses (project) | supply.drv_pulses | 0 | 0 | every corner | |
+| startup_bias_current (project) | startup.bias_ua | 5 to 20 uA | 19.30 uA | ff_hot | 7.42 to 19.30 uA |
+| model_agreement, model_error_stretch | model benches | | not built | | |
+| logic_bench, logic_reset | logic bench | | not built | | |
+| flow_setup_slack, flow_hold_slack, flow_route_violations | flow script | | not built | | |
+
+In the same run the loop switched at 110 kHz to 217 kHz, with peaks of 1.048 A to 1.052 A and valleys of 0.937 A to 0.941 A. The valley lies about 12 mA below 0.95 A because of the lower-trip delay (122 ns to 145 ns on the delay bench) on the 13 to 15 mV/us fall, which is why the average sits near 0.994 A. The lower-trip delay td_low_ns is printed by the delay bench and has no row.
+
+The figure below shows the inductor current and DRV at tt and VIN 5.0 V, from `make loop` (the loop bench through `signoff sim`, on the schematic).
+
+![Inductor current and DRV at tt, VIN 5.0 V](doc/plots/loop_tt_5v0.png)
+
+Each bench was timed alone at tt with `signoff sim` on this machine, against its CPU target: loop 32 s a run (120 s), trip 15 s (20 s), testmode 17 s (60 s), delay 61 s (90 s), startup 16 s a run (60 s), stability 3 s (10 s), iq 8 s (20 s) and supply 20 s (60 s). The sign-off part of the whole run took 291 s on 8 cores.
+
+The last whole `.ci/run` on a clean clone took CI_SECONDS s of wall time on 8 cores (the aim is 30 minutes).
 
 ## 3. Commands
 
