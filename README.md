@@ -50,9 +50,9 @@ The figure below shows the inductor current and DRV at tt and VIN 5.0 V, from `m
 
 ![Inductor current and DRV at tt, VIN 5.0 V](doc/plots/loop_tt_5v0.png)
 
-Each bench was timed alone at tt with `signoff sim` on this machine, against its CPU target: loop 32 s a run (120 s), trip 15 s (20 s), testmode 17 s (60 s), delay 61 s (90 s), startup 16 s a run (60 s), stability 3 s (10 s), iq 8 s (20 s) and supply 20 s (60 s). The sign-off part of the whole run took 291 s on 8 cores.
+Each bench was timed alone at tt with `signoff sim` on this machine, against its CPU target: loop 32 s a run (120 s), trip 15 s (20 s), testmode 17 s (60 s), delay 61 s (90 s), startup 16 s a run (60 s), stability 3 s (10 s), iq 8 s (20 s) and supply 20 s (60 s).
 
-The last whole `.ci/run` on a clean clone took CI_SECONDS s of wall time on 8 cores (the aim is 30 minutes).
+The last whole `.ci/run` on a clean clone took 316 s of wall time on 8 cores, of which 304 s were the sign-off run (the aim is 30 minutes).
 
 ## 3. Commands
 
