@@ -11,7 +11,7 @@ import numpy as np
 from .measure import (MeasurementError, edges, first_steady_high, format_figures, logic_edges, loop_figures,
                       read_wrdata, trip_figures)
 
-# Instants of the trip and supply benches, as their decks drive them
+# Instants and levels of the benches, as their decks drive them
 TRIP_RAMP_S = 5e-6
 STARTUP_HOLD_S = 1e-6
 LOSS_SHARE = 0.95
