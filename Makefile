@@ -33,7 +33,7 @@ benches/testmode_stimulus.spice: dip_led_current_sense/pattern.py
 # ------------------------------------------------------------
 loop: rtl
 	signoff sim $(CONFIG) loop --corner $(CORNER)
-	$(PYTHON) -m dip_led_current_sense.plot $(LOOP_RUN) build/loop.png
+	$(PYTHON) -m dip_led_current_sense.plot $(LOOP_RUN)/loop.txt build/loop.png
 
 sim: rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -8,13 +8,6 @@ from pathlib import Path
 from .measure import MeasurementError, format_figures, loop_figures, read_wrdata
 
 
-def newest_waveform(folder):
-    found = sorted(Path(folder).rglob("loop.txt"), key=lambda path: path.stat().st_mtime)
-    if not found:
-        raise MeasurementError(f"no loop.txt under {folder}")
-    return found[-1]
-
-
 def plot_loop(path, target, supply):
     import matplotlib
     matplotlib.use("Agg")
@@ -40,18 +33,17 @@ def plot_loop(path, target, supply):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Plot the newest loop run and print its figures.")
-    parser.add_argument("folder")
+    parser = argparse.ArgumentParser(description="Plot a loop run and print its figures.")
+    parser.add_argument("waveform")
     parser.add_argument("target")
     parser.add_argument("--vdd", type=float, default=5.0)
     args = parser.parse_args(argv)
     try:
-        source = newest_waveform(args.folder)
-        print(format_figures(plot_loop(source, args.target, args.vdd)))
+        print(format_figures(plot_loop(args.waveform, args.target, args.vdd)))
     except MeasurementError as error:
         print(f"plot: {error}", file=sys.stderr)
         return 1
-    print(f"wrote {args.target} from {source}")
+    print(f"wrote {args.target} from {args.waveform}")
     return 0
 
 
