@@ -123,8 +123,9 @@ so a 1000-point sweep took over three minutes. The reference alone shows it on
 some points, and the start-up branch and the cascode gate lines both take part.
 The static trips are now found by a coarse sweep of 2 mA steps over 206 mV to
 214 mV (186 mV to 194 mV for the lower trip) and a fine sweep of 0.1 mA steps
-around the coarse crossing, and the transient takes 5 ns steps. The delay bench
-then took 67 s at ss_hot, against 137 s in the first whole sign-off run. The
+around the coarse crossing, and the transient takes 5 ns steps. Run alone, the
+delay bench then took 67 s at ss_hot and 61 s at tt. In the whole sign-off run,
+with eight runs side by side, its slowest run fell from 137 s to 122 s. The
 cause in the reference is not yet removed.
 
 15. Switch turn-off at the cold corners
