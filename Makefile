@@ -7,7 +7,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 LOOP_RUN = build/signoff/dip_led_current_sense.sim.loop/spec/loop/$(CORNER)_vdd_5.0
 
-.PHONY: all rtl stimulus loop sim signoff test check clean
+.PHONY: all rtl stimulus plot_tools loop sim signoff test check clean
 
 all: rtl
 
@@ -31,7 +31,12 @@ benches/testmode_stimulus.spice: dip_led_current_sense/pattern.py
 # ------------------------------------------------------------
 # Simulation
 # ------------------------------------------------------------
-loop: rtl
+# The plot needs matplotlib, which a fresh machine lacks.
+plot_tools:
+	$(PYTHON) -c "import numpy, matplotlib" 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --root-user-action=ignore numpy matplotlib
+
+loop: rtl plot_tools
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 	$(PYTHON) -m dip_led_current_sense.plot $(LOOP_RUN)/loop.txt build/loop.png
 

@@ -4,6 +4,7 @@ delay: upper-trip crossing to DRV fall on the inductor's own ramp
 * ------------------------------------------------------------
 .include $ROOT/benches/board.spice
 .include $ROOT/spice/led_current_sense.spice
+.include $ROOT/spice/high_side_sensor.spice
 .param vdd=5.5 vdd18=1.8
 
 * ------------------------------------------------------------
@@ -73,7 +74,7 @@ set static_low = "$&static_low"
 
 * normal mode on the inductor's ramp
 alter vforce_en dc=0
-tran 5n 8u
+tran 5n 12u
 let sense = v(vin) - v(cs)
 meas tran cross_high when sense=$static_high rise=1
 meas tran drv_fall   when v(drv)=v(half) fall=1

@@ -5,6 +5,7 @@ loop: regulation of the whole converter over six counted cycles
 .include $ROOT/benches/board.spice
 .include $ROOT/benches/test_controller.spice
 .include $ROOT/spice/led_current_sense.spice
+.include $ROOT/spice/high_side_sensor.spice
 .param vdd=5.0 vdd18=1.8
 
 * ------------------------------------------------------------
@@ -58,7 +59,7 @@ aeight [count3] [EIGHT] cycle_done
 .control
 save v(drv) i(v.xpower.vled) v(eight)
 stop when v(eight) > 0.5
-tran 20n 120u
+tran 20n 400u
 set wr_singlescale
 set wr_vecnames
 wrdata loop.txt v(drv) i(v.xpower.vled)

@@ -4,6 +4,7 @@ startup: bias and first DRV pulse after a 10 us VIN ramp
 * ------------------------------------------------------------
 .include $ROOT/benches/board.spice
 .include $ROOT/spice/led_current_sense.spice
+.include $ROOT/spice/high_side_sensor.spice
 .param vdd=4.5 vdd18=1.8
 
 * ------------------------------------------------------------

@@ -5,6 +5,7 @@ supply: VDD18 lost while regulating, then a VIN ramp without VDD18
 .include $ROOT/benches/board.spice
 .include $ROOT/benches/test_controller.spice
 .include $ROOT/spice/led_current_sense.spice
+.include $ROOT/spice/high_side_sensor.spice
 .param vdd=5.0 vdd18=1.8
 
 * ------------------------------------------------------------

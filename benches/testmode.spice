@@ -5,6 +5,7 @@ testmode: trip points in normal mode and in each forced state
 .include $ROOT/benches/board.spice
 .include $ROOT/benches/test_controller.spice
 .include $ROOT/spice/led_current_sense.spice
+.include $ROOT/spice/high_side_sensor.spice
 .include $ROOT/benches/testmode_stimulus.spice
 .param vdd=5.0 vdd18=1.8
 

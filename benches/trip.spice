@@ -5,6 +5,7 @@ trip: trip points from a slow sense ramp read at DRV
 .include $ROOT/benches/board.spice
 .include $ROOT/benches/test_controller.spice
 .include $ROOT/spice/led_current_sense.spice
+.include $ROOT/spice/high_side_sensor.spice
 .param vdd=5.0 vdd18=1.8
 
 * ------------------------------------------------------------
