@@ -2,12 +2,16 @@
 # Makefile  build, simulate and sign off the current-sense IP
 # ------------------------------------------------------------
 CONFIG  ?= signoff/dip_led_current_sense.toml
+CROSSING_CONFIG  = benches/crossings.toml
+CROSSING_CORNERS = ss_cold_hv ff_hot_lv ss_hot_hires_lv ss_hot_hires_hv \
+                   ff_cold_lores_lv ff_cold_lores_hv sf_cold_lv fs_hot_hv
+CROSSING_BENCHES = trip testmode delay stability startup iq supply loop
 BENCH   ?= loop
 CORNER  ?= tt
 PYTHON  ?= python3
 LOOP_RUN = build/signoff/dip_led_current_sense.sim.loop/spec/loop/$(CORNER)_vdd_5.0
 
-.PHONY: all rtl stimulus plot_tools loop sim signoff test check clean
+.PHONY: all rtl stimulus plot_tools loop sim crossings signoff test check clean
 
 all: rtl
 
@@ -42,6 +46,18 @@ loop: rtl plot_tools
 
 sim: rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Outside CI. Each crossing runs every short bench at the VIN of its rows,
+# and the start-up bench once more at the other supply end.
+crossings: rtl
+	rm -rf build/crossings
+	@for corner in $(CROSSING_CORNERS); do \
+	  signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $$corner -j 6 \
+	    --out build/crossings/$$corner > build/crossings_$$corner.log 2>&1; \
+	  signoff sim $(CROSSING_CONFIG) startup --corner $$corner --at vdd=5.5 \
+	    --out build/crossings/$$corner-startup-5.5 > build/crossings_$$corner-startup.log 2>&1; \
+	done
+	$(PYTHON) -m dip_led_current_sense.crossings build/crossings doc/crossings.rst
 
 # ------------------------------------------------------------
 # Checks
