@@ -5,9 +5,11 @@ dip_led_current_sense design review
 The plan was reviewed before any design work by reviewers who had no part in
 it and read only the specification and the plan. Each finding below was shown
 with a failing case, and the plan was fixed before the first circuit. A second
-reading of the plan later added finding S1. The table lists each finding with
-its severity, its fix, the test or run that covers it and the state of that test
-on the schematic.
+reading of the plan later added finding S1. The first circuit was then reviewed
+as built, with its benches run at the crossings of the specification's ranges
+(findings F1 to F8), and the plan as changed by that review was read once more
+(findings C1 to C3). The table lists each finding with its severity, its fix,
+the test or run that covers it and the state of that test.
 
 1. Findings
 ===========
@@ -134,3 +136,92 @@ The findings and their coverage are listed in the table below.
        all three lie within 4 %. The borderline part above is a test case.
      - Python tester and its tests
      - not built yet
+   * - F1
+     - The first reference spans 4.7 to 1 over the crossings: 22.08 uA at ss,
+       105 C, 4.5 V with low passives (24.06 uA at 5.5 V) and 5.15 uA at ff,
+       -40 C with high passives, so the quiescent current reaches 96 uA and the
+       lower-trip delay 201 ns.
+     - Serious
+     - @F1_FIX@
+     - project row startup_bias_current (5 uA to 20 uA) at every corner, every
+       row at the re-paired corners, the crossing runs
+     - @F1_STATE@
+   * - F2
+     - At the lower trip the comparator's gain node rests 1.97 V below its
+       threshold replica, so td_low_ns reaches 157.5 ns at ff with high
+       passives and 5.5 V, and 201 ns at 4.5 V.
+     - Serious
+     - @F2_FIX@
+     - project row delay_lower (td_low_ns at most 150 ns, VIN 4.5 V and
+       5.5 V, every corner), iavg rows
+     - @F2_STATE@
+   * - F3
+     - Every .dc point of the IP, and the operating point of the reference
+       alone, needs gmin stepping.
+     - Moderate
+     - @F3_FIX@
+     - run time and log of the delay bench's .dc sweeps
+     - @F3_STATE@
+   * - F4
+     - The delay bench's 8 us window ends before the lower trip at -40 C and
+       4.5 V, and the loop bench's fixed 120 us stop ends before six cycles on
+       a slow board.
+     - Moderate
+     - The delay transient runs 12 us, and the loop bench stops on its cycle
+       counter within a 400 us ceiling.
+     - delay and loop benches at ss_cold, VIN 4.5 V, and the crossing runs
+     - @F4_STATE@
+   * - F5
+     - In a fresh clone ``make loop`` prints the average current and stops
+       without matplotlib.
+     - Moderate
+     - The loop target installs numpy and matplotlib when they are missing.
+     - ``make loop`` in a fresh clone with an empty HOME
+     - @F5_STATE@
+   * - F6
+     - At zero sense current the sensor loop is nearly open (15.7 dB), and a
+       10 ns step of 0 V to 0.21 V at ss_cold overshoots ISNS to 301.5 mV.
+     - Moderate
+     - None in the circuit, because the inductor current in the sense
+       resistor cannot step. The datasheet gives the note on CS spikes.
+     - datasheet
+     - datasheet not written yet
+   * - F7
+     - PWM dimming needs a minimum DIM-high time, because the inductor drains
+       while DIM is low (32 us at tt to the first trip).
+     - Moderate
+     - None in the IP. The datasheet gives the minimum DIM-high time and the
+       dimming curve.
+     - datasheet dimming curve
+     - datasheet not written yet
+   * - F8
+     - With mismatch the two trips move together (correlation 0.998), so the
+       midpoint sigma is 1.27 mV and the hysteresis sigma 0.13 mV.
+     - Note
+     - None needed. With the systematic error, 3 sigma stays inside 4 %.
+     - offset_sigma row, datasheet mismatch figures
+     - @F8_STATE@
+   * - C1
+     - A weak-inversion multiplier pair cannot feed the bias lines, because
+       the sensor's sinks would carry a few nA a square.
+     - Serious
+     - @C1_FIX@
+     - startup_bias_current, offset_sigma and quiescent rows
+     - @C1_STATE@
+   * - C2
+     - A 20 um M10 is about 140 ohm at ss, 105 C, against 88 ohm with low
+       passives.
+     - Moderate
+     - Already handled. M10 is 28 um wide, 82 ohm at ss, 105 C.
+     - iavg and hysteresis rows at the re-paired ss_hot
+     - @C2_STATE@
+   * - C3
+     - Slow and hot with high passives gives the largest R4 (47.1 kohm), and
+       ss_cold at 4.5 V has the lowest bias while the delay bench ran at 5.5 V
+       only.
+     - Moderate
+     - The crossings add ss at 105 C with high passives and ff at -40 C with
+       low passives at 4.5 V and 5.5 V, and the lower-trip delay row also runs
+       at 4.5 V.
+     - crossing runs (make crossings), delay_lower row
+     - @C3_STATE@
