@@ -119,14 +119,14 @@ the cosimulated controller.
 =======================================
 
 In the delay bench each .dc point of the whole IP fell back to gmin stepping,
-so a 1000-point sweep took over three minutes. The reference alone shows it on
-some points, and the start-up branch and the cascode gate lines both take part.
-The static trips are now found by a coarse sweep of 2 mA steps over 206 mV to
-214 mV (186 mV to 194 mV for the lower trip) and a fine sweep of 0.1 mA steps
-around the coarse crossing, and the transient takes 5 ns steps. Run alone, the
-delay bench then took 67 s at ss_hot and 61 s at tt. In the whole sign-off run,
-with eight runs side by side, its slowest run fell from 137 s to 122 s. The
-cause in the reference is not yet removed.
+so a 1000-point sweep took over three minutes. The static trips are now found
+by a coarse sweep of 2 mA steps over 206 mV to 214 mV (186 mV to 194 mV for
+the lower trip) and a fine sweep of 0.1 mA steps around the coarse crossing,
+and the transient takes 5 ns steps. Run alone, the delay bench then took 67 s
+at ss_hot and 61 s at tt. In the whole sign-off run, with eight runs side by
+side, its slowest run fell from 137 s to 122 s. This note first blamed the
+start-up branch and the cascode gate lines of the reference, which was wrong.
+Note 20 gives what was found since.
 
 15. Switch turn-off at the cold corners
 =======================================
@@ -138,3 +138,60 @@ second cycle. The 24 mm switch was driven straight from the last driver stage,
 so its turn-off edge was far sharper than a discrete switch allows. The board's
 switch has the 2 ohm gate resistance of a discrete part, and the loop bench at
 ff_cold then finished at all three supplies.
+
+16. Impact ionization in the reference's PMOS cascodes
+======================================================
+
+On the reference's design deck at tt, the first weak-inversion core had
+w=2.5 l=2 PMOS cascodes, and the left cascode drew 3.97 uA of substrate
+current against 2.85 uA in its source device, so the two branches ran at
+6.8 uA and 2.85 uA. The kit's 5 V PMOS bin of 1 um to 3 um width and 2 um to
+4 um length models heavy impact ionization (over 100 % of the drain current at
+2.8 V). The core cascodes are w=5 l=5, and no branch of the reference carries
+measurable substrate current at any corner.
+
+17. Length-dependent threshold in the VBP diode
+===============================================
+
+On the reference's design deck at tt, a VBP diode of two w=10 l=20 devices in
+series at 2.5 uA set 5.45 times that current in the w=10 l=10 unit load instead
+of 4, because the kit's threshold shift depends on L. The diode is four w=10
+l=10 devices in series, which copies the load's own bin.
+
+18. Start-up latch stuck off at power-up
+========================================
+
+A start-up latch that cut its own pull-up once the reference ran settled in its
+off state during the 10 us VIN ramp, because its sense node followed VIN
+through junction capacitance before the reference had started. On the
+reference's design deck the current stayed at zero at tt, ss_cold and ff_cold.
+A MIM capacitor from VIN now lifts the kick node at power-up, the running core
+holds that node at GND with no current, and only an off PMOS leaks into it.
+
+19. Cascode gate too low for the wide-swing PMOS diode
+======================================================
+
+With a w=0.5 l=20 VBPC diode, VBPC sat 3.2 V below VIN at ss_cold, and the
+cascode of the core's wide-swing PMOS diode fell into triode. That unbalanced
+the mirror and raised the reference current by 17.5 % from 4.5 V to 5.5 V on
+the reference's design deck. A w=0.6 l=20 diode keeps 0.21 V to 0.66 V above
+saturation at every corner, and the unit current moves 1.65 % from 4.5 V to
+5.5 V at ss_cold.
+
+20. Gmin stepping in self-biased loops of 5 V NMOS
+==================================================
+
+The new reference still needs dynamic gmin stepping, at its operating point and
+at every point of a VIN sweep of the reference alone (11 of 11 points at tt),
+although each sweep point starts from the converged point before it. The cause
+is not the start-up branch or the cascode lines. A four-transistor beta
+multiplier of the kit's 5 V devices with an ideal 25 kohm resistor steps on 9
+of 22 points of such a sweep, and steps on none with either NMOS replaced by a
+1.8 V device. Looser tolerances (reltol 1e-2, vntol 1e-3, abstol 1e-9), higher
+iteration limits (itl1 and itl2 of 1000) and test copies of the 5 V NMOS model
+without impact ionization, body resistance network or GIDL did not remove it.
+The cause therefore lies in the kit's 5 V NMOS model inside a positive-feedback
+loop and was not found further. No nodeset is used, because a nodeset only
+helps the first point. Gmin stepping stays, and each bench is held to its CPU
+target instead.
+
