@@ -10,6 +10,14 @@ class MeasurementError(Exception):
     """A waveform that cannot give the figure asked of it."""
 
 
+class MissingFigure(MeasurementError):
+    """A readable waveform in which one figure never happened, such as a DRV that never rises."""
+
+    def __init__(self, name, reason):
+        super().__init__(reason)
+        self.name = name
+
+
 # ------------------------------------------------------------
 # Waveform files
 # ------------------------------------------------------------

@@ -5,8 +5,8 @@ import numpy as np
 import pytest
 
 from dip_led_current_sense import figures
-from dip_led_current_sense.measure import (MeasurementError, average, double_edges, edges, first_steady_high,
-                                           loop_figures, read_wrdata, trip_figures)
+from dip_led_current_sense.measure import (MeasurementError, MissingFigure, average, double_edges, edges,
+                                           first_steady_high, loop_figures, read_wrdata, trip_figures)
 
 VDD = 5.0
 
@@ -198,6 +198,36 @@ def test_read_wrdata_refuses_missing_file_and_column(tmp_path):
 
 def test_figures_command_fails_on_a_missing_waveform(tmp_path, capsys):
     assert figures.main(["loop", "--folder", str(tmp_path), "--vdd", "5"]) == 1
+
+
+def startup_wave(tmp_path, drive_high_from, settle_from):
+    time = np.linspace(0, 60e-6, 601)
+    drive = np.where(time >= drive_high_from, VDD, 0.0)
+    error = np.where(time >= settle_from, 0.01, 1.0)
+    rows = "\n".join(f"{t:.9e} {v:.6g} {e:.6g}" for t, v, e in zip(time, drive, error))
+    write(tmp_path / "startup.txt", "time v(drv) bias_error\n" + rows + "\n")
+
+
+def test_startup_waits_for_the_settled_bias(tmp_path):
+    startup_wave(tmp_path, 6e-6, 9e-6)
+    assert figures.startup(tmp_path, VDD)["drv_high_us"] == pytest.approx(9.0, abs=0.11)
+    startup_wave(tmp_path, 12e-6, 9e-6)
+    assert figures.startup(tmp_path, VDD)["drv_high_us"] == pytest.approx(12.0, abs=0.11)
+
+
+def test_startup_without_a_settled_bias_leaves_the_figure_out(tmp_path, capsys):
+    startup_wave(tmp_path, 6e-6, 70e-6)
+    with pytest.raises(MissingFigure):
+        figures.startup(tmp_path, VDD)
+    assert figures.main(["startup", "--folder", str(tmp_path), "--vdd", "5"]) == 0
+    output = capsys.readouterr()
+    assert "drv_high_us" not in output.out
+    assert "drv_high_us not measured" in output.err
+
+
+def test_startup_with_a_garbled_waveform_fails(tmp_path):
+    write(tmp_path / "startup.txt", "time v(drv) bias_error\n0 5 x\n1e-6 5 0.01\n")
+    assert figures.main(["startup", "--folder", str(tmp_path), "--vdd", "5"]) == 1
 
 
 # ------------------------------------------------------------
