@@ -7,7 +7,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 LOOP_RUN = build/signoff/dip_led_current_sense.sim.loop/spec/loop/$(CORNER)_vdd_5.0
 
-.PHONY: all rtl stimulus plot_tools loop sim signoff test check clean
+.PHONY: all rtl layout stimulus plot_tools loop sim signoff test check clean
 
 all: rtl
 
@@ -19,6 +19,22 @@ rtl: build/test_controller.vvp
 build/test_controller.vvp: rtl/test_controller.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $^
+
+# ------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------
+MAGICRC      = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS = sensor_front sensor_output
+
+# Magic goes on after a Tcl error in batch, so every view is removed
+# first and must be there afterwards.
+layout:
+	mkdir -p build/layout
+	rm -f $(LAYOUT_CELLS:%=build/layout/%.gds)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/core.log 2>&1
+	@for cell in $(LAYOUT_CELLS); do \
+	  test -s build/layout/$$cell.gds || { echo "layout: $$cell.gds not written, see build/layout/core.log"; exit 1; }; \
+	done
 
 # ------------------------------------------------------------
 # Generated bench stimulus
@@ -49,7 +65,7 @@ sim: rtl
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config | tee build/signoff_$$(basename $$config .toml).log; \
