@@ -24,7 +24,7 @@ build/test_controller.vvp: rtl/test_controller.sv
 # Drawn core
 # ------------------------------------------------------------
 MAGICRC      = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS = sensor_front sensor_output
+LAYOUT_CELLS = sensor_front sensor_output hysteretic_comparator
 
 # Magic goes on after a Tcl error in batch, so every view is removed
 # first and must be there afterwards.

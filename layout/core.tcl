@@ -85,13 +85,19 @@ proc place {cell name x y} {
 }
 
 # Transistor with its gate contacts on top only, so the source and
-# drain strips can run down into the channel below the row.
-proc mos {name type w l nf x y} {
+# drain strips can run down into the channel below the row. The shape is
+# {diffusion contacts} {gate contacts} relative to the device origin.
+proc mos_cell {type w l nf} {
     set cell [generated sky130_fd_pr__$type w $w l $l nf $nf m 1 guard 0 topc 1 botc 0]
     if {![dict exists $::shapes $cell]} {
         set contact [expr {[string match p* $type] ? "mvpdiffc" : "mvndiffc"}]
         dict set ::shapes $cell [list [extent $cell $contact] [extent $cell polycont]]
     }
+    return $cell
+}
+
+proc mos {name type w l nf x y} {
+    set cell [mos_cell $type $w $l $nf]
     lassign [dict get $::shapes $cell] diff gate
     lassign $diff dx1 dy1 dx2 dy2
     lassign $gate gx1 gy1 gx2 gy2
@@ -140,11 +146,12 @@ proc resistors {name count w l x y n_guard} {
 
 # Series string over the listed segments, joined top and bottom in
 # turn; returns the side left open on the last segment.
-proc string_of {name segments top_y bottom_y prefix} {
+proc string_of {name segments top_y bottom_y prefix {names {}}} {
     set count [llength $segments]
     for {set k 0} {$k < $count - 1} {incr k} {
         set side [expr {$k % 2 == 0 ? "top" : "bottom"}]
-        track $prefix$k $prefix$k [expr {$side eq "top" ? $top_y : $bottom_y}]
+        set net [expr {[dict exists $names $k] ? [dict get $names $k] : "$prefix$k"}]
+        track $prefix$k $net [expr {$side eq "top" ? $top_y : $bottom_y}]
         head $name [lindex $segments $k] $side $prefix$k
         head $name [lindex $segments [expr {$k + 1}]] $side $prefix$k
     }
@@ -248,12 +255,151 @@ proc n_bar {x y1 y2} {
     rect mvnsd [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
 }
 
+proc p_bar {x y1 y2} {
+    rect locali [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+    rect mvpsc [expr {$x - 0.085}] [expr {$y1 + 0.3}] [expr {$x + 0.085}] [expr {$y2 - 0.3}]
+    rect mvpsd [expr {$x - 0.145}] $y1 [expr {$x + 0.145}] $y2
+}
+
 # Ring (local interconnect) tied at x, y to a track
 proc tie {x y id} {
     mcon $x $y
     riser $x $y [track_y $id]
     via1 $x [track_y $id]
     reach $id $x
+}
+
+# Common-centroid quad of eight equal PMOS units and four dummies in
+# one n-well ring, dummy A B B A dummy over dummy B A A B dummy. Each
+# side is {gate source drain}; returns the bottom of the ring.
+proc quad {prefix x top w l a b dummy ring} {
+    set pitch [expr {$l + 2.0}]
+    set gap   1.5
+    set half  [expr {$l / 2.0 + 0.29}]
+    set cell  [mos_cell pfet_g5v0d10v5 $w $l 1]
+    lassign [dict get $::shapes $cell] diff pad
+    set pad_top [lindex $pad 3]
+    set diff_bottom [lindex $diff 1]
+
+    set gates [lsort -unique [list [lindex $a 0] [lindex $b 0] $dummy]]
+    set nets  [lsort -unique [list {*}[lrange $a 1 2] {*}[lrange $b 1 2] $dummy $ring]]
+    set y [expr {$top - 1.2}]
+    foreach net $gates {track ${prefix}_g1_$net $net $y; set y [expr {$y - 0.8}]}
+    set row1 [expr {$y - $pad_top}]
+    set y [expr {$row1 + $diff_bottom - 1.2}]
+    foreach net $nets {track ${prefix}_s1_$net $net $y; set y [expr {$y - 0.8}]}
+    foreach net $gates {track ${prefix}_g2_$net $net $y; set y [expr {$y - 0.8}]}
+    set row2 [expr {$y - $pad_top}]
+    set y [expr {$row2 + $diff_bottom - 1.2}]
+    foreach net $nets {track ${prefix}_s2_$net $net $y; set y [expr {$y - 0.8}]}
+    set bottom $y
+
+    set unit 0
+    foreach row {1 2} kinds {{dummy a b b a dummy} {dummy b a a b dummy}} {
+        set column 0
+        foreach kind $kinds {
+            set name ${prefix}[incr unit]
+            set nets [expr {$kind eq "dummy" ? [list $dummy $dummy $dummy] : [set $kind]}]
+            mos $name pfet_g5v0d10v5 $w $l 1 \
+                [expr {$x + $column * $pitch + ($column >= 3 ? $gap : 0)}] [set row$row]
+            gate $name ${prefix}_g${row}_[lindex $nets 0]
+            sd $name 0 ${prefix}_s${row}_[lindex $nets 1]
+            sd $name 1 ${prefix}_s${row}_[lindex $nets 2]
+            incr column
+        }
+    }
+    set left  [expr {$x - $half - 1.4}]
+    set right [expr {$x + 5 * $pitch + $gap + $half + 1.4}]
+    n_ring $left $bottom $right $top
+
+    # A central tap keeps every p-diffusion within 15 um of the well tap (LU.3).
+    n_bar [expr {$x + 2.5 * $pitch + $gap / 2.0}] $bottom $top
+    tie [expr {$left + 0.6}] $bottom ${prefix}_s2_$ring
+    return $bottom
+}
+
+# Row of devices in guard rings side by side, gate tracks above and
+# source and drain tracks below, all inside the rings. Each group is
+# {ring_kind ring_net devices}, and each device {name type w l nf nets},
+# where nets holds the gate, then the strips from left to right.
+# Returns the bottom of the rings.
+proc device_row {prefix x top groups} {
+    set gates {}
+    set nets  {}
+    set pad_top 0
+    set diff_bottom 0
+    foreach group $groups {
+        lassign $group kind ring devices
+        foreach device $devices {
+            lassign $device name type w l nf terminals
+            set cell [mos_cell $type $w $l $nf]
+            lassign [dict get $::shapes $cell] diff pad
+            set pad_top     [expr {max($pad_top, [lindex $pad 3])}]
+            set diff_bottom [expr {min($diff_bottom, [lindex $diff 1])}]
+            if {[lindex $terminals 0] ni $gates} {lappend gates [lindex $terminals 0]}
+            foreach net [lrange $terminals 1 end] {
+                if {$net ni $nets} {lappend nets $net}
+            }
+        }
+    }
+    foreach group $groups {
+        if {[lindex $group 1] ni $nets} {lappend nets [lindex $group 1]}
+    }
+
+    set y [expr {$top - 1.2}]
+    foreach net $gates {track ${prefix}_g_$net $net $y; set y [expr {$y - 0.8}]}
+    set row [expr {$y - $pad_top}]
+    set y [expr {$row + $diff_bottom - 1.2}]
+    foreach net $nets {track ${prefix}_s_$net $net $y; set y [expr {$y - 0.8}]}
+    set bottom $y
+
+    foreach group $groups {
+        lassign $group kind ring devices
+        set left [expr {$x - 1.4}]
+        set bars {}
+        foreach device $devices {
+            lassign $device name type w l nf terminals
+            set cell [mos_cell $type $w $l $nf]
+            lassign [lindex [dict get $::shapes $cell] 0] dx1 dy1 dx2 dy2
+            if {$x > $left + 1.4} {lappend bars [expr {$x - 1.0}]}
+            set x [expr {$x - $dx1 + 0.06}]
+            mos $name $type $w $l $nf $x $row
+            gate $name ${prefix}_g_[lindex $terminals 0]
+            set k 0
+            foreach net [lrange $terminals 1 end] {
+                sd $name $k ${prefix}_s_$net
+                incr k
+            }
+            set x [expr {$x + $dx2 + 0.06 + 2.0}]
+        }
+        set right [expr {$x - 2.0 + 1.4}]
+        ${kind}_ring $left $bottom $right $top
+
+        # A tap between every two devices keeps each diffusion within
+        # 15 um of it (LU.2, LU.3), whatever the number of tracks.
+        foreach bar $bars {${kind}_bar $bar $bottom $top}
+        tie [expr {$left + 0.6}] $bottom ${prefix}_s_$ring
+        set x [expr {$right + 3.0 + 1.4}]
+    }
+    return $bottom
+}
+
+# Spines for every port and every net on more than one track, in order
+# from x to the right; returns the next free x.
+proc spines_from {x ports} {
+    set count [dict create]
+    dict for {id t} $::tracks {dict incr count [dict get $t net]}
+    set nets $ports
+    dict for {net n} $count {
+        if {$n > 1 && $net ni $nets} {lappend nets $net}
+    }
+    foreach net $nets {
+        if {![dict exists $::spines $net]} {
+            spine $net $x
+            set x [expr {$x + 1.0}]
+        }
+    }
+    return $x
 }
 
 proc finish_cell {ports} {
@@ -381,104 +527,24 @@ tie [expr {[lindex [dict get $devices xr12 centers] 0] + 1.74}] \
     [dict get $devices xr12 ring_bottom] vin_rb
 
 # M1/M2 quad
-# Each row is dummy A B B A dummy over dummy B A A B dummy, A = M1, B = M2.
-set q_x      -30.0
-set q_pitch  6.0
-set q_gap    1.5
-set q_ring   [expr {$r_bottom - 5.0}]
-set q_row1   [expr {$q_ring - 2.8 - 12.725}]
-set q_row2   [expr {$q_row1 - 18.6 - 0.8 - 12.725}]
-set q_bottom [expr {$q_row2 - 17.8}]
-
-track g_q0    G   [expr {$q_ring - 1.2}]
-track vin_q0  VIN [expr {$q_ring - 2.0}]
-foreach row {1 2} {
-    set base [expr {[set q_row$row] - 13.8}]
-    track a_q$row   A   $base
-    track b_q$row   B   [expr {$base - 0.8}]
-    track g_q$row   G   [expr {$base - 1.6}]
-    track d_q$row   D   [expr {$base - 2.4}]
-    track vin_q$row VIN [expr {$base - 3.2}]
-}
-track g_q1b   G   [expr {$q_row1 - 17.8}]
-track vin_q1b VIN [expr {$q_row1 - 18.6}]
-
-set quad {
-    1 {dummy a b b a dummy}
-    2 {dummy b a a b dummy}
-}
-set unit 0
-dict for {row kinds} $quad {
-    set gate_track [expr {$row == 1 ? "g_q0" : "g_q1b"}]
-    set vin_gate   [expr {$row == 1 ? "vin_q0" : "vin_q1b"}]
-    set column 0
-    foreach kind $kinds {
-        set name xq[incr unit]
-        mos $name pfet_g5v0d10v5 25 4 1 [expr {$q_x + $column * $q_pitch + ($column >= 3 ? $q_gap : 0)}] [set q_row$row]
-        switch $kind {
-            a {
-                gate $name $gate_track
-                sd $name 0 a_q$row
-                sd $name 1 g_q$row
-            }
-            b {
-                gate $name $gate_track
-                sd $name 0 b_q$row
-                sd $name 1 d_q$row
-            }
-            dummy {
-                gate $name $vin_gate
-                sd $name 0 vin_q$row
-                sd $name 1 vin_q$row
-            }
-        }
-        incr column
-    }
-}
-set q_left  [expr {$q_x - 2.29 - 1.4}]
-set q_right [expr {$q_x + 5 * $q_pitch + $q_gap + 2.29 + 1.4}]
-n_ring $q_left $q_bottom $q_right $q_ring
-
-# A central tap keeps every p-diffusion within 15 um of the well tap (LU.3).
-n_bar [expr {$q_x + 2.5 * $q_pitch + $q_gap / 2.0}] $q_bottom $q_ring
-tie [expr {$q_left + 0.6}] $q_bottom vin_q2
+# A = M1 (diode), B = M2
+set q_x -30.0
+set q_bottom [quad xq $q_x [expr {$r_bottom - 5.0}] 25 4 {G A G} {G B D} VIN VIN]
+set q_row1 [dict get $devices xq1 gy1]
 
 # IS1/IS2 sinks
 # The two halves of each long sink sit at the ends and the middle, so
 # IS1 and IS2 share one centroid.
-set s_ring   [expr {$q_bottom - 4.0}]
-set s_row    [expr {$s_ring - 2.8 - 2.705}]
-track vbn_s   VBN  [expr {$s_ring - 1.2}]
-track vbnc_s  VBNC [expr {$s_ring - 2.0}]
-set s_base [expr {$s_row - 3.7}]
-foreach {id net} {g_s G d_s D i1t i1_top i1m i1_mid i2t i2_top i2m i2_mid gnd_s GND} {
-    track $id $net $s_base
-    set s_base [expr {$s_base - 0.8}]
+device_row xs [expr {$q_x - 2.0}] [expr {$q_bottom - 4.0}] {
+    {p GND {
+        {xmi1c nfet_g5v0d10v5 1.25  2 1 {VBNC i1_top G}}
+        {xmi1a nfet_g5v0d10v5 5    20 1 {VBN  i1_mid i1_top}}
+        {xmi2a nfet_g5v0d10v5 5    20 1 {VBN  i2_mid i2_top}}
+        {xmi2b nfet_g5v0d10v5 5    20 1 {VBN  GND i2_mid}}
+        {xmi1b nfet_g5v0d10v5 5    20 1 {VBN  GND i1_mid}}
+        {xmi2c nfet_g5v0d10v5 1.25  2 1 {VBNC i2_top D}}
+    }}
 }
-set s_bottom [expr {$s_base - 0.4}]
-
-set sinks {
-    xmi1c  1.25  2 i1t g_s   vbnc_s
-    xmi1a  5    20 i1m i1t   vbn_s
-    xmi2a  5    20 i2m i2t   vbn_s
-    xmi2b  5    20 gnd_s i2m vbn_s
-    xmi1b  5    20 gnd_s i1m vbn_s
-    xmi2c  1.25  2 i2t d_s   vbnc_s
-}
-set x [expr {$q_x - 2.0}]
-foreach {name w l source drain gate_track} $sinks {
-    set half [expr {$l / 2.0 + 0.29}]
-    set x [expr {$x + $half}]
-    mos $name nfet_g5v0d10v5 $w $l 1 $x $s_row
-    gate $name $gate_track
-    sd $name 0 $source
-    sd $name 1 $drain
-    set x [expr {$x + $half + 2.0}]
-}
-set s_left  [expr {$q_x - 2.0 - 1.4}]
-set s_right [expr {$x - 2.0 + 1.4}]
-p_ring $s_left $s_bottom $s_right $s_ring
-tie [expr {$s_left + 0.6}] $s_bottom gnd_s
 
 # Spines and compensation capacitor
 set x [expr {[lindex [dict get $devices xr12 centers] end] + 6.0}]
@@ -492,7 +558,7 @@ foreach net {GND VBNC VBN CS B G A D} {
 set x [expr {$x + 1.6}]
 spine VIN $x
 set cap_x [expr {$x - 0.2 + 7.93}]
-set cap_y [expr {$q_row1}]
+set cap_y [expr {$q_row1 - 12.5}]
 set cap [generated sky130_fd_pr__cap_mim_m3_1 w 14 l 14]
 place $cap xcc $cap_x $cap_y
 set d_x [dict get $spines D x]
@@ -503,6 +569,118 @@ rect metal4 [expr {$d_x - 0.25}] [expr {$cap_y - 0.6}] [expr {$cap_x - 6.5}] [ex
 via3 $d_x $cap_y
 
 finish_cell {VIN CS GND VBN VBNC A D}
+write_cell
+
+# ------------------------------------------------------------
+# hysteretic_comparator: R4/R5, M10, stages and select logic
+# ------------------------------------------------------------
+start_cell hysteretic_comparator
+set c_x -40.0
+
+# R4/R5 row
+# ISNS runs through the 19 segments of R4 to MID and the 2 of R5 to GND,
+# with a dummy at each end, all on the substrate.
+resistors xr45 23 3 18 0 0 0
+set r_top    [expr {[dict get $devices xr45 ring_top] + 1.2}]
+set r_bottom [expr {[dict get $devices xr45 ring_bottom] - 1.2}]
+track gnd_rt  GND  [expr {$r_top + 0.8}]
+track gnd_rb  GND  [expr {$r_bottom - 0.8}]
+track isns_rb ISNS [expr {$r_bottom - 1.6}]
+foreach k {0 22} {
+    head xr45 $k top gnd_rt
+    head xr45 $k bottom gnd_rb
+}
+set segments {}
+for {set k 1} {$k <= 21} {incr k} {lappend segments $k}
+set r_end [string_of xr45 $segments $r_top $r_bottom rc {18 MID}]
+head xr45 1 bottom isns_rb
+head xr45 21 $r_end [expr {$r_end eq "top" ? "gnd_rt" : "gnd_rb"}]
+tie [expr {[lindex [dict get $devices xr45 centers] 0] + 1.74}] \
+    [dict get $devices xr45 ring_bottom] gnd_rb
+
+# Stage-1 input pair
+# xp1s (A) and xp1r (B) as four 25/4 units each
+set bottom [quad xi $c_x [expr {$r_bottom - 5.0}] 25 4 {ISNS tail1 pre_sense} {REF tail1 pre_ref} VIN VIN]
+
+# Stage-1 tail and select logic
+set bottom [device_row xf $c_x [expr {$bottom - 3.0}] {
+    {n VIN {
+        {xp1t  pfet_g5v0d10v5 10   10  1 {VBP        VIN     tail1_c}}
+        {xp1c  pfet_g5v0d10v5 10    2  1 {VBPC       tail1_c tail1}}
+        {xp6   pfet_g5v0d10v5  1  0.5  1 {FORCE_EN   VIN     force_en_b}}
+        {xp7a  pfet_g5v0d10v5  1  0.5  1 {FORCE_EN   VIN     sel_force}}
+        {xp7b  pfet_g5v0d10v5  1  0.5  1 {FORCE_VAL  VIN     sel_force}}
+        {xp8a  pfet_g5v0d10v5  1  0.5  1 {force_en_b VIN     sel_comp}}
+        {xp8b  pfet_g5v0d10v5  1  0.5  1 {COMP       VIN     sel_comp}}
+        {xp9a  pfet_g5v0d10v5  1    4  1 {sel_force  VIN     HYS}}
+        {xp9b  pfet_g5v0d10v5  1    4  1 {sel_comp   VIN     HYS}}
+        {xp10  pfet_g5v0d10v5  1    4  1 {HYS        VIN     hys_b}}
+    }}
+}]
+
+# ------------------------------------------------------------
+# Stage 2, gain stage and output inverters
+# ------------------------------------------------------------
+# These two rows follow the schematic's stage 2 and gain stage. A device
+# is {name type w l fingers {gate strips...}}, placed left to right.
+set gain_pmos {
+    {n VIN {
+        {xp2t  pfet_g5v0d10v5 6     10  1 {VBP       VIN      tail2_c}}
+        {xp2c  pfet_g5v0d10v5 6      2  1 {VBPC      tail2_c  tail2}}
+        {xp3t  pfet_g5v0d10v5 3     10  1 {VBP       VIN      gain_c}}
+        {xp3c  pfet_g5v0d10v5 3      2  1 {VBPC      gain_c   gain_out}}
+        {xp3s  pfet_g5v0d10v5 0.42   6  1 {GND       trip_ref gain_out}}
+        {xp3r  pfet_g5v0d10v5 0.42  20  1 {trip_ref  VIN      trip_ref}}
+        {xp4   pfet_g5v0d10v5 0.42   4  1 {gain_out  VIN      comp_b}}
+        {xp5   pfet_g5v0d10v5 4    0.5  1 {comp_b    VIN      COMP}}
+    }}
+    {n tail2 {
+        {xp2s  pfet_g5v0d10v5 20     4  1 {pre_sense tail2    dec_out}}
+        {xp2r  pfet_g5v0d10v5 20     4  1 {pre_ref   tail2    dec_mirror}}
+    }}
+}
+set gain_nmos {
+    {p GND {
+        {xn2r  nfet_g5v0d10v5 4      4  1 {dec_mirror GND        dec_mirror}}
+        {xn2s  nfet_g5v0d10v5 4      4  1 {dec_mirror GND        dec_out}}
+        {xn2d1 nfet_g5v0d10v5 0.5   20  1 {VIN        dec_out    dec_shunt1}}
+        {xn2d2 nfet_g5v0d10v5 0.5   20  1 {VIN        dec_shunt1 dec_mirror}}
+        {xn3   nfet_g5v0d10v5 4      4  1 {dec_out    GND        gain_out}}
+        {xn3r  nfet_g5v0d10v5 0.42  20  1 {trip_ref   GND        trip_ref}}
+        {xn4   nfet_g5v0d10v5 0.42   4  1 {gain_out   GND        comp_b}}
+        {xn5   nfet_g5v0d10v5 2    0.5  1 {comp_b     GND        COMP}}
+    }}
+}
+set bottom [device_row xg $c_x [expr {$bottom - 3.0}] $gain_pmos]
+set bottom [device_row xh $c_x [expr {$bottom - 4.0}] $gain_nmos]
+
+# ------------------------------------------------------------
+# Stage-1 loads, select logic and M10
+# ------------------------------------------------------------
+# M10 is two 14 um fingers around MID, beside its half-size dummy.
+set bottom [device_row xl $c_x [expr {$bottom - 3.0}] {
+    {p GND {
+        {xn1s  nfet_g5v0d10v5 4     10  1 {pre_sense  GND       pre_sense}}
+        {xn1r  nfet_g5v0d10v5 4     10  1 {pre_ref    GND       pre_ref}}
+        {xn6   nfet_g5v0d10v5 1    0.5  1 {FORCE_EN   GND       force_en_b}}
+        {xn7a  nfet_g5v0d10v5 1    0.5  1 {FORCE_EN   sel_force nand7}}
+        {xn7b  nfet_g5v0d10v5 1    0.5  1 {FORCE_VAL  nand7     GND}}
+        {xn8a  nfet_g5v0d10v5 1    0.5  1 {force_en_b sel_comp  nand8}}
+        {xn8b  nfet_g5v0d10v5 1    0.5  1 {COMP       nand8     GND}}
+        {xn9a  nfet_g5v0d10v5 1      4  1 {sel_force  HYS       nand9}}
+        {xn9b  nfet_g5v0d10v5 1      4  1 {sel_comp   nand9     GND}}
+        {xn10  nfet_g5v0d10v5 0.5    4  1 {HYS        GND       hys_b}}
+        {xm10  nfet_g5v0d10v5 14   0.5  2 {HYS        GND       MID GND}}
+        {xm10d nfet_g5v0d10v5 14   0.5  1 {hys_b      MID       MID}}
+    }}
+}]
+
+# Spines
+set x -1e9
+dict for {id t} $tracks {set x [expr {max($x, [dict get $t x2])}]}
+spines_from [expr {$x + 3.0}] {VIN GND VBP VBPC VBN REF ISNS FORCE_EN FORCE_VAL COMP HYS}
+
+finish_cell {VIN GND VBP VBPC VBN REF ISNS FORCE_EN FORCE_VAL COMP HYS}
 write_cell
 
 quit -noprompt

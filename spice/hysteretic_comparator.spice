@@ -43,8 +43,14 @@ xp1c  tail1   VBPC tail1_c VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2
 
 * The pair's n-well is on VIN, not on its source, to keep it saturated
 * with a 0.21 V input at ff_hot.
-xp1s  pre_sense ISNS tail1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58  $ WL 400 for offset
-xp1r  pre_ref   REF  tail1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58
+xp1sa pre_sense ISNS tail1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58  $ WL 400 for offset, four units
+xp1sb pre_sense ISNS tail1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xp1sc pre_sense ISNS tail1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xp1sd pre_sense ISNS tail1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xp1ra pre_ref   REF  tail1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58  $ common-centroid quad with xp1s
+xp1rb pre_ref   REF  tail1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xp1rc pre_ref   REF  tail1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xp1rd pre_ref   REF  tail1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
 xn1s  pre_sense pre_sense GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ gain near 4
 xn1r  pre_ref   pre_ref   GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ gain near 4
@@ -117,15 +123,6 @@ xn9b  nand9 sel_comp  GND   GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=
 xp10  hys_b HYS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn10  hys_b HYS GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* ------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------
 * VBN is part of the shared bias interface and is not used here.
-cw_isns  ISNS      GND 10f
-cw_ref   REF       GND 10f
-cw_comp  COMP      GND 10f
-cw_hys   HYS       GND 10f
-cw_fen   FORCE_EN  GND 5f
-cw_fval  FORCE_VAL GND 5f
 
 .ends hysteretic_comparator

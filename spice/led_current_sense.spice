@@ -22,4 +22,12 @@ xshift_sel       VIN VDD18 GND VDD18_OK SEL       SEL_HV       level_shifter
 xdrive   VIN GND COMP DRV_EN_HV DRV            drive_buffer
 xmux     VIN VDD18 GND COMP HYS SEL_HV TESTOUT test_mux
 
+* estimated wiring to the drawn comparator
+cw_isns  ISNS         GND 10f
+cw_ref   REF          GND 10f
+cw_comp  COMP         GND 10f
+cw_hys   HYS          GND 10f
+cw_fen   FORCE_EN_HV  GND 5f
+cw_fval  FORCE_VAL_HV GND 5f
+
 .ends led_current_sense
