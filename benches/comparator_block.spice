@@ -30,12 +30,12 @@ ccomp    COMP    0    50f
 set num_threads=1
 save v(ISNS) v(REF) v(COMP) v(HALF)
 
-* coarse sweep, then a fine one around the crossing
-dc vfeed 5.2 5.8 0.01
+* coarse sweep over the R4 spread of the corners, then a fine one
+dc vfeed 3.5 8.5 0.05
 meas dc coarse when v(COMP)=v(HALF) fall=1
-let fine_start = coarse - 0.01
-let fine_stop = coarse + 0.01
-dc vfeed $&fine_start $&fine_stop 0.0005
+let fine_start = coarse - 0.05
+let fine_stop = coarse + 0.05
+dc vfeed $&fine_start $&fine_stop 0.001
 let offset = v(ISNS) - v(REF)
 meas dc trip_offset find offset when v(COMP)=v(HALF) fall=1
 let trip_offset_mv = abs(1000*trip_offset)
