@@ -6,6 +6,7 @@ set out_dir build/layout
 if {[info exists env(LAYOUT_DIR)]} {set out_dir $env(LAYOUT_DIR)}
 file mkdir $out_dir
 
+# Magic seeds its GDS writer from the clock unless told otherwise.
 snap internal
 drc off
 random seed 4242
