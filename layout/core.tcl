@@ -1,0 +1,687 @@
+# ------------------------------------------------------------
+# core.tcl  sensor and comparator leaf cells in Magic
+# ------------------------------------------------------------
+
+set out_dir build/layout
+if {[info exists env(LAYOUT_DIR)]} {set out_dir $env(LAYOUT_DIR)}
+file mkdir $out_dir
+
+# Magic seeds its GDS writer from the clock unless told otherwise.
+snap internal
+drc off
+random seed 4242
+
+# ------------------------------------------------------------
+# Geometry helpers (um)
+# ------------------------------------------------------------
+proc snapped {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc at {x1 y1 x2 y2} {
+    box [snapped $x1]um [snapped $y1]um [snapped $x2]um [snapped $y2]um
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    at $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc square {x y half} {
+    at [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc via1 {x y} {square $x $y 0.13; sky130::via1_draw}
+proc via2 {x y} {square $x $y 0.14; sky130::via2_draw}
+proc via3 {x y} {square $x $y 0.16; sky130::via3_draw}
+proc mcon {x y} {square $x $y 0.085; sky130::mcon_draw}
+
+# m1 wire of via width between two heights at one x
+proc riser {x y1 y2} {
+    rect metal1 [expr {$x - 0.13}] [expr {min($y1, $y2)}] [expr {$x + 0.13}] [expr {max($y1, $y2)}]
+}
+
+# Internal database units per micron, read once
+box 0 0 1um 1um
+set per_um [box width]
+
+proc bbox_um {} {
+    set values [select bbox]
+    set result {}
+    foreach value $values {lappend result [expr {$value / double($::per_um)}]}
+    return $result
+}
+
+# ------------------------------------------------------------
+# Device placement from the kit's generators
+# ------------------------------------------------------------
+set made   [dict create]
+set shapes [dict create]
+
+proc generated {gencell args} {
+    set key [list $gencell {*}$args]
+    if {![dict exists $::made $key]} {
+        dict set ::made $key [magic::gencell_makecell sky130::$gencell {*}$args]
+    }
+    return [dict get $::made $key]
+}
+
+# Extent of one layer inside a generated cell, relative to its origin
+proc extent {cell layers} {
+    load $cell
+    box -500um -500um 500um 500um
+    select clear
+    select area $layers
+    set result [bbox_um]
+    select clear
+    return $result
+}
+
+proc place {cell name x y} {
+    load $::top
+    at $x $y $x $y
+    getcell $cell child 0 0 parent [snapped $x]um [snapped $y]um
+    identify $name
+    select clear
+}
+
+# Transistor with its gate contacts on top only, so the source and
+# drain strips can run down into the channel below the row. The shape is
+# {diffusion contacts} {gate contacts} relative to the device origin.
+proc mos_cell {type w l nf} {
+    set cell [generated sky130_fd_pr__$type w $w l $l nf $nf m 1 guard 0 topc 1 botc 0]
+    if {![dict exists $::shapes $cell]} {
+        set contact [expr {[string match p* $type] ? "mvpdiffc" : "mvndiffc"}]
+        dict set ::shapes $cell [list [extent $cell $contact] [extent $cell polycont]]
+    }
+    return $cell
+}
+
+proc mos {name type w l nf x y} {
+    set cell [mos_cell $type $w $l $nf]
+    lassign [dict get $::shapes $cell] diff gate
+    lassign $diff dx1 dy1 dx2 dy2
+    lassign $gate gx1 gy1 gx2 gy2
+    set x [snapped $x]
+    set y [snapped $y]
+    place $cell $name $x $y
+
+    set strips {}
+    set pitch [expr {($dx2 - $dx1 - 0.17) / $nf}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend strips [snapped [expr {$x + $dx1 + 0.085 + $k * $pitch}]]
+    }
+    dict set ::devices $name [dict create strips $strips \
+        bottom [expr {$y + $dy1}] top [expr {$y + $dy2}] \
+        gx1 [expr {$x + $gx1}] gx2 [expr {$x + $gx2}] \
+        gy1 [expr {$y + $gy1}] gy2 [expr {$y + $gy2}]]
+}
+
+# Row of equal resistor segments inside one guard ring
+proc resistors {name count w l x y n_guard} {
+    set cell [generated sky130_fd_pr__res_high_po_2p85 w $w l $l nx $count m 1 \
+        guard 1 hv_guard 1 n_guard $n_guard]
+    if {![dict exists $::shapes $cell]} {
+        dict set ::shapes $cell [list [extent $cell xpolycontact] [extent $cell ppolyres] \
+            [extent $cell mvnsubdiffcont,mvpsubdiffcont]]
+    }
+    lassign [dict get $::shapes $cell] heads body ring
+    lassign $heads hx1 hy1 hx2 hy2
+    lassign $body bx1 by1 bx2 by2
+    set x [snapped $x]
+    set y [snapped $y]
+    place $cell $name $x $y
+
+    set pitch [expr {$count > 1 ? ($hx2 - $hx1 - $w) / ($count - 1) : 0}]
+    set centers {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend centers [snapped [expr {$x + $hx1 + $w / 2.0 + $k * $pitch}]]
+    }
+    dict set ::devices $name [dict create centers $centers \
+        top [expr {$y + $by2}] bottom [expr {$y + $by1}] \
+        head_top [expr {$y + $hy2}] head_bottom [expr {$y + $hy1}] \
+        ring_left [expr {$x + [lindex $ring 0] + 0.085}] \
+        ring_bottom [expr {$y + [lindex $ring 1] + 0.085}] \
+        ring_top [expr {$y + [lindex $ring 3] - 0.085}]]
+}
+
+# Series string over the listed segments, joined top and bottom in
+# turn; returns the side left open on the last segment.
+proc string_of {name segments top_y bottom_y prefix {names {}}} {
+    set count [llength $segments]
+    for {set k 0} {$k < $count - 1} {incr k} {
+        set side [expr {$k % 2 == 0 ? "top" : "bottom"}]
+        set net [expr {[dict exists $names $k] ? [dict get $names $k] : "$prefix$k"}]
+        track $prefix$k $net [expr {$side eq "top" ? $top_y : $bottom_y}]
+        head $name [lindex $segments $k] $side $prefix$k
+        head $name [lindex $segments [expr {$k + 1}]] $side $prefix$k
+    }
+    return [expr {($count - 1) % 2 == 0 ? "top" : "bottom"}]
+}
+
+# ------------------------------------------------------------
+# Tracks, spines and ties
+# ------------------------------------------------------------
+# Tracks are horizontal metal2 in the channels between rows. Spines are
+# vertical metal3 at the right of the cell, one for each net that joins
+# several tracks or is a port.
+proc start_cell {name} {
+    set ::top $name
+    cellname create $name
+    load $name
+    set ::devices [dict create]
+    set ::tracks  [dict create]
+    set ::spines  [dict create]
+}
+
+proc track {id net y} {
+    dict set ::tracks $id [dict create net $net y [snapped $y] x1 1e9 x2 -1e9]
+}
+
+proc reach {id x} {
+    set t [dict get $::tracks $id]
+    dict set t x1 [expr {min([dict get $t x1], $x)}]
+    dict set t x2 [expr {max([dict get $t x2], $x)}]
+    dict set ::tracks $id $t
+}
+
+proc track_y {id} {
+    return [dict get $::tracks $id y]
+}
+
+proc spine {net x {y1 1e9} {y2 -1e9}} {
+    dict set ::spines $net [dict create x [snapped $x] y1 $y1 y2 $y2]
+}
+
+# Source or drain strip k down to a track
+proc sd {name k id} {
+    set device [dict get $::devices $name]
+    set x [lindex [dict get $device strips] $k]
+    set y [track_y $id]
+    riser $x $y [expr {[dict get $device bottom] + 0.2}]
+    via1 $x $y
+    reach $id $x
+}
+
+# Gate contacts joined and taken up to a track
+proc gate {name id {offset 0}} {
+    set device [dict get $::devices $name]
+    dict with device {
+        rect metal1 [expr {$gx1 - 0.06}] [expr {$gy1 - 0.03}] [expr {$gx2 + 0.06}] [expr {$gy2 + 0.03}]
+        set x [snapped [expr {($gx1 + $gx2) / 2.0 + $offset}]]
+    }
+    set y [track_y $id]
+    riser $x [dict get $device gy1] $y
+    via1 $x $y
+    reach $id $x
+}
+
+# Resistor head (top or bottom) of segment k to a track
+proc head {name k side id} {
+    set device [dict get $::devices $name]
+    set x [lindex [dict get $device centers] $k]
+    set y [track_y $id]
+    if {$side eq "top"} {
+        riser $x [expr {[dict get $device head_top] - 0.3}] $y
+    } else {
+        riser $x [expr {[dict get $device head_bottom] + 0.3}] $y
+    }
+    via1 $x $y
+    reach $id $x
+}
+
+# Guard rings from the kit's well and tap procedures; the box gives
+# the centre lines of the ring.
+proc n_ring {x1 y1 x2 y2} {
+    at $x1 $y1 $x2 $y2
+    sky130::mvnwell_draw
+}
+
+# The kit's substrate ring is 0.17 um of tap, whose thick-oxide marker
+# comes out 0.54 um wide against a 0.6 um minimum (hvi.1), so each side
+# is widened to 0.29 um of tap.
+proc p_ring {x1 y1 x2 y2} {
+    at $x1 $y1 $x2 $y2
+    sky130::mvsubconn_guard_draw
+    rect mvpsd [expr {$x1 - 0.145}] [expr {$y1 - 0.145}] [expr {$x2 + 0.145}] [expr {$y1 + 0.145}]
+    rect mvpsd [expr {$x1 - 0.145}] [expr {$y2 - 0.145}] [expr {$x2 + 0.145}] [expr {$y2 + 0.145}]
+    rect mvpsd [expr {$x1 - 0.145}] [expr {$y1 - 0.145}] [expr {$x1 + 0.145}] [expr {$y2 + 0.145}]
+    rect mvpsd [expr {$x2 - 0.145}] [expr {$y1 - 0.145}] [expr {$x2 + 0.145}] [expr {$y2 + 0.145}]
+}
+
+# Vertical well tap across a ring, drawn as one side of the kit's ring
+proc n_bar {x y1 y2} {
+    rect locali [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+    rect mvnsc [expr {$x - 0.085}] [expr {$y1 + 0.3}] [expr {$x + 0.085}] [expr {$y2 - 0.3}]
+    rect mvnsd [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+}
+
+proc p_bar {x y1 y2} {
+    rect locali [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+    rect mvpsc [expr {$x - 0.085}] [expr {$y1 + 0.3}] [expr {$x + 0.085}] [expr {$y2 - 0.3}]
+    rect mvpsd [expr {$x - 0.145}] $y1 [expr {$x + 0.145}] $y2
+}
+
+# Ring (local interconnect) tied at x, y to a track
+proc tie {x y id} {
+    mcon $x $y
+    riser $x $y [track_y $id]
+    via1 $x [track_y $id]
+    reach $id $x
+}
+
+# Common-centroid quad of eight equal PMOS units and four dummies in
+# one n-well ring, dummy A B B A dummy over dummy B A A B dummy. Each
+# side is {gate source drain}; returns the bottom of the ring.
+proc quad {prefix x top w l a b dummy ring} {
+    set pitch [expr {$l + 2.0}]
+    set gap   1.5
+    set half  [expr {$l / 2.0 + 0.29}]
+    set cell  [mos_cell pfet_g5v0d10v5 $w $l 1]
+    lassign [dict get $::shapes $cell] diff pad
+    set pad_top [lindex $pad 3]
+    set diff_bottom [lindex $diff 1]
+
+    set gates [lsort -unique [list [lindex $a 0] [lindex $b 0] $dummy]]
+    set nets  [lsort -unique [list {*}[lrange $a 1 2] {*}[lrange $b 1 2] $dummy $ring]]
+    set y [expr {$top - 1.2}]
+    foreach net $gates {track ${prefix}_g1_$net $net $y; set y [expr {$y - 0.8}]}
+    set row1 [expr {$y - $pad_top}]
+    set y [expr {$row1 + $diff_bottom - 1.2}]
+    foreach net $nets {track ${prefix}_s1_$net $net $y; set y [expr {$y - 0.8}]}
+    foreach net $gates {track ${prefix}_g2_$net $net $y; set y [expr {$y - 0.8}]}
+    set row2 [expr {$y - $pad_top}]
+    set y [expr {$row2 + $diff_bottom - 1.2}]
+    foreach net $nets {track ${prefix}_s2_$net $net $y; set y [expr {$y - 0.8}]}
+    set bottom $y
+
+    set unit 0
+    foreach row {1 2} kinds {{dummy a b b a dummy} {dummy b a a b dummy}} {
+        set column 0
+        foreach kind $kinds {
+            set name ${prefix}[incr unit]
+            set nets [expr {$kind eq "dummy" ? [list $dummy $dummy $dummy] : [set $kind]}]
+            mos $name pfet_g5v0d10v5 $w $l 1 \
+                [expr {$x + $column * $pitch + ($column >= 3 ? $gap : 0)}] [set row$row]
+            gate $name ${prefix}_g${row}_[lindex $nets 0]
+            sd $name 0 ${prefix}_s${row}_[lindex $nets 1]
+            sd $name 1 ${prefix}_s${row}_[lindex $nets 2]
+            incr column
+        }
+    }
+    set left  [expr {$x - $half - 1.4}]
+    set right [expr {$x + 5 * $pitch + $gap + $half + 1.4}]
+    n_ring $left $bottom $right $top
+
+    # A central tap keeps every p-diffusion within 15 um of the well tap (LU.3).
+    n_bar [expr {$x + 2.5 * $pitch + $gap / 2.0}] $bottom $top
+    tie [expr {$left + 0.6}] $bottom ${prefix}_s2_$ring
+    return $bottom
+}
+
+# Row of devices in guard rings side by side, gate tracks above and
+# source and drain tracks below, all inside the rings. Each group is
+# {ring_kind ring_net devices}, and each device {name type w l nf nets},
+# where nets holds the gate, then the strips from left to right.
+# Returns the bottom of the rings.
+proc device_row {prefix x top groups} {
+    set gates {}
+    set nets  {}
+    set pad_top 0
+    set diff_bottom 0
+    foreach group $groups {
+        lassign $group kind ring devices
+        foreach device $devices {
+            lassign $device name type w l nf terminals
+            set cell [mos_cell $type $w $l $nf]
+            lassign [dict get $::shapes $cell] diff pad
+            set pad_top     [expr {max($pad_top, [lindex $pad 3])}]
+            set diff_bottom [expr {min($diff_bottom, [lindex $diff 1])}]
+            if {[lindex $terminals 0] ni $gates} {lappend gates [lindex $terminals 0]}
+            foreach net [lrange $terminals 1 end] {
+                if {$net ni $nets} {lappend nets $net}
+            }
+        }
+    }
+    foreach group $groups {
+        if {[lindex $group 1] ni $nets} {lappend nets [lindex $group 1]}
+    }
+
+    set y [expr {$top - 1.2}]
+    foreach net $gates {track ${prefix}_g_$net $net $y; set y [expr {$y - 0.8}]}
+    set row [expr {$y - $pad_top}]
+    set y [expr {$row + $diff_bottom - 1.2}]
+    foreach net $nets {track ${prefix}_s_$net $net $y; set y [expr {$y - 0.8}]}
+    set bottom $y
+
+    foreach group $groups {
+        lassign $group kind ring devices
+        set left [expr {$x - 1.4}]
+        set bars {}
+        foreach device $devices {
+            lassign $device name type w l nf terminals
+            set cell [mos_cell $type $w $l $nf]
+            lassign [lindex [dict get $::shapes $cell] 0] dx1 dy1 dx2 dy2
+            if {$x > $left + 1.4} {lappend bars [expr {$x - 1.0}]}
+            set x [expr {$x - $dx1 + 0.06}]
+            mos $name $type $w $l $nf $x $row
+            gate $name ${prefix}_g_[lindex $terminals 0]
+            set k 0
+            foreach net [lrange $terminals 1 end] {
+                sd $name $k ${prefix}_s_$net
+                incr k
+            }
+            set x [expr {$x + $dx2 + 0.06 + 2.0}]
+        }
+        set right [expr {$x - 2.0 + 1.4}]
+        ${kind}_ring $left $bottom $right $top
+
+        # A tap between every two devices keeps each diffusion within
+        # 15 um of it (LU.2, LU.3), whatever the number of tracks.
+        foreach bar $bars {${kind}_bar $bar $bottom $top}
+        tie [expr {$left + 0.6}] $bottom ${prefix}_s_$ring
+        set x [expr {$right + 3.0 + 1.4}]
+    }
+    return $bottom
+}
+
+# Spines for every port and every net on more than one track, in order
+# from x to the right; returns the next free x.
+proc spines_from {x ports} {
+    set count [dict create]
+    dict for {id t} $::tracks {dict incr count [dict get $t net]}
+    set nets $ports
+    dict for {net n} $count {
+        if {$n > 1 && $net ni $nets} {lappend nets $net}
+    }
+    foreach net $nets {
+        if {![dict exists $::spines $net]} {
+            spine $net $x
+            set x [expr {$x + 1.0}]
+        }
+    }
+    return $x
+}
+
+proc finish_cell {ports} {
+    dict for {id t} $::tracks {
+        dict with t {
+            if {$x1 > $x2} {continue}
+            set left  [expr {$x1 - 0.3}]
+            set right [expr {$x2 + 0.3}]
+            if {[dict exists $::spines $net]} {
+                set sx [dict get $::spines $net x]
+                set left  [expr {min($left, $sx - 0.3)}]
+                set right [expr {max($right, $sx + 0.3)}]
+                via2 $sx $y
+                set s [dict get $::spines $net]
+                dict set s y1 [expr {min([dict get $s y1], $y)}]
+                dict set s y2 [expr {max([dict get $s y2], $y)}]
+                dict set ::spines $net $s
+            }
+            rect metal2 $left [expr {$y - 0.2}] $right [expr {$y + 0.2}]
+        }
+    }
+    dict for {net s} $::spines {
+        dict with s {
+            if {$y1 > $y2} {set y1 0; set y2 2}
+            rect metal3 [expr {$x - 0.2}] [expr {$y1 - 0.4}] [expr {$x + 0.2}] [expr {$y2 + 0.4}]
+            if {$net in $ports} {
+                at [expr {$x - 0.2}] [expr {$y2 - 0.4}] [expr {$x + 0.2}] [expr {$y2 + 0.4}]
+                label $net c metal3
+                port make
+            }
+        }
+    }
+    set index 1
+    foreach net $ports {
+        port $net index $index
+        incr index
+    }
+}
+
+proc write_cell {} {
+    load $::top
+    select top cell
+    gds write $::out_dir/$::top.gds
+    save $::out_dir/$::top.mag
+}
+
+# ------------------------------------------------------------
+# sensor_output: M3, n-well on A
+# ------------------------------------------------------------
+start_cell sensor_output
+
+mos xm3 pfet_g5v0d10v5 25 2 2 0 0
+n_ring -3.8 -14.2 3.8 14.2
+
+track d    D    15.6
+track a    A    -15.6
+track isns ISNS -16.6
+
+gate xm3 d
+sd   xm3 0 a
+sd   xm3 2 a
+sd   xm3 1 isns
+tie  -3.1 -14.2 a
+
+spine A    6.0
+spine ISNS 7.0
+spine D    8.0
+spine VIN  9.0 -16.6 15.6
+
+finish_cell {VIN A D ISNS}
+write_cell
+
+# ------------------------------------------------------------
+# sensor_front: R1/R2, M1/M2 quad, IS1/IS2 sinks, compensation
+# ------------------------------------------------------------
+start_cell sensor_front
+
+# R1/R2 row
+# The row holds 19 + 19 segments between two dummies. The halves mirror
+# each other about a central A B pair, so the centroids of R1 and R2 lie
+# within 1/19 of a pitch.
+set order {}
+for {set p 0} {$p < 38} {incr p} {
+    set mirror [expr {$p < 20 ? $p : 37 - $p}]
+    if {$p == 18 || $p == 19} {
+        lappend order [expr {$p == 18 ? "a" : "b"}]
+    } else {
+        lappend order [expr {$mirror % 2 == 0 ? "a" : "b"}]
+    }
+}
+set order [list dummy {*}$order dummy]
+resistors xr12 [llength $order] 3 18 0 0 1
+
+set r_top    [expr {[dict get $devices xr12 ring_top] + 1.2}]
+set r_bottom [expr {[dict get $devices xr12 ring_bottom] - 1.2}]
+track vin_rt  VIN [expr {$r_top + 1.6}]
+track vin_rb  VIN [expr {$r_bottom - 1.6}]
+track cs_rb   CS  [expr {$r_bottom - 2.4}]
+
+set r1 {}
+set r2 {}
+set dummies {}
+set k 0
+foreach kind $order {
+    switch $kind {
+        a     {lappend r1 $k}
+        b     {lappend r2 $k}
+        dummy {lappend dummies $k}
+    }
+    incr k
+}
+foreach k $dummies {
+    head xr12 $k top vin_rt
+    head xr12 $k bottom vin_rb
+}
+set r1_end [string_of xr12 $r1 $r_top $r_bottom ra]
+set r2_end [string_of xr12 $r2 [expr {$r_top + 0.8}] [expr {$r_bottom - 0.8}] rb]
+head xr12 [lindex $r1 0] bottom vin_rb
+head xr12 [lindex $r2 0] bottom cs_rb
+track a_r A [expr {$r1_end eq "top" ? $r_top : $r_bottom}]
+track b_r B [expr {$r2_end eq "top" ? $r_top + 0.8 : $r_bottom - 0.8}]
+head xr12 [lindex $r1 end] $r1_end a_r
+head xr12 [lindex $r2 end] $r2_end b_r
+tie [expr {[lindex [dict get $devices xr12 centers] 0] + 1.74}] \
+    [dict get $devices xr12 ring_bottom] vin_rb
+
+# M1/M2 quad
+# A = M1 (diode), B = M2
+set q_x -30.0
+set q_bottom [quad xq $q_x [expr {$r_bottom - 5.0}] 25 4 {G A G} {G B D} VIN VIN]
+set q_row1 [dict get $devices xq1 gy1]
+
+# IS1/IS2 sinks
+# The two halves of each long sink sit at the ends and the middle, so
+# IS1 and IS2 share one centroid.
+device_row xs [expr {$q_x - 2.0}] [expr {$q_bottom - 4.0}] {
+    {p GND {
+        {xmi1c nfet_g5v0d10v5 1.25  2 1 {VBNC i1_top G}}
+        {xmi1a nfet_g5v0d10v5 5    20 1 {VBN  i1_mid i1_top}}
+        {xmi2a nfet_g5v0d10v5 5    20 1 {VBN  i2_mid i2_top}}
+        {xmi2b nfet_g5v0d10v5 5    20 1 {VBN  GND i2_mid}}
+        {xmi1b nfet_g5v0d10v5 5    20 1 {VBN  GND i1_mid}}
+        {xmi2c nfet_g5v0d10v5 1.25  2 1 {VBNC i2_top D}}
+    }}
+}
+
+# Spines and compensation capacitor
+set x [expr {[lindex [dict get $devices xr12 centers] end] + 6.0}]
+foreach net {GND VBNC VBN CS B G A D} {
+    spine $net $x
+    set x [expr {$x + 1.0}]
+}
+
+# The VIN spine runs into the capacitor's bottom plate, and is kept
+# 1.34 um of MiM spacing away from the other spines (capm.11).
+set x [expr {$x + 1.6}]
+spine VIN $x
+set cap_x [expr {$x - 0.2 + 7.93}]
+set cap_y [expr {$q_row1 - 12.5}]
+set cap [generated sky130_fd_pr__cap_mim_m3_1 w 14 l 14]
+place $cap xcc $cap_x $cap_y
+set d_x [dict get $spines D x]
+dict set spines D y1 [expr {$cap_y - 1.0}]
+dict set spines D y2 [expr {$cap_y + 1.0}]
+dict set spines VIN y1 [expr {$cap_y - 7.0}]
+rect metal4 [expr {$d_x - 0.25}] [expr {$cap_y - 0.6}] [expr {$cap_x - 6.5}] [expr {$cap_y + 0.6}]
+via3 $d_x $cap_y
+
+finish_cell {VIN CS GND VBN VBNC A D}
+write_cell
+
+# ------------------------------------------------------------
+# hysteretic_comparator: R4/R5, M10, stages and select logic
+# ------------------------------------------------------------
+start_cell hysteretic_comparator
+set c_x -40.0
+
+# R4/R5 row
+# ISNS runs through the 19 segments of R4 to MID and the 2 of R5 to GND,
+# with a dummy at each end, all on the substrate.
+resistors xr45 23 3 18 0 0 0
+set r_top    [expr {[dict get $devices xr45 ring_top] + 1.2}]
+set r_bottom [expr {[dict get $devices xr45 ring_bottom] - 1.2}]
+track gnd_rt  GND  [expr {$r_top + 0.8}]
+track gnd_rb  GND  [expr {$r_bottom - 0.8}]
+track isns_rb ISNS [expr {$r_bottom - 1.6}]
+foreach k {0 22} {
+    head xr45 $k top gnd_rt
+    head xr45 $k bottom gnd_rb
+}
+set segments {}
+for {set k 1} {$k <= 21} {incr k} {lappend segments $k}
+set r_end [string_of xr45 $segments $r_top $r_bottom rc {18 MID}]
+head xr45 1 bottom isns_rb
+head xr45 21 $r_end [expr {$r_end eq "top" ? "gnd_rt" : "gnd_rb"}]
+tie [expr {[lindex [dict get $devices xr45 centers] 0] + 1.74}] \
+    [dict get $devices xr45 ring_bottom] gnd_rb
+
+# Stage-1 input pair
+# xp1s (A) and xp1r (B) as four 25/4 units each
+set bottom [quad xi $c_x [expr {$r_bottom - 5.0}] 25 4 {ISNS tail1 pre_sense} {REF tail1 pre_ref} VIN VIN]
+
+# Stage-1 tail and select logic
+set bottom [device_row xf $c_x [expr {$bottom - 3.0}] {
+    {n VIN {
+        {xp1t  pfet_g5v0d10v5 10   10  1 {VBP        VIN     tail1_c}}
+        {xp1c  pfet_g5v0d10v5 10    2  1 {VBPC       tail1_c tail1}}
+        {xp6   pfet_g5v0d10v5  1  0.5  1 {FORCE_EN   VIN     force_en_b}}
+        {xp7a  pfet_g5v0d10v5  1  0.5  1 {FORCE_EN   VIN     sel_force}}
+        {xp7b  pfet_g5v0d10v5  1  0.5  1 {FORCE_VAL  VIN     sel_force}}
+        {xp8a  pfet_g5v0d10v5  1  0.5  1 {force_en_b VIN     sel_comp}}
+        {xp8b  pfet_g5v0d10v5  1  0.5  1 {COMP       VIN     sel_comp}}
+        {xp9a  pfet_g5v0d10v5  1    4  1 {sel_force  VIN     HYS}}
+        {xp9b  pfet_g5v0d10v5  1    4  1 {sel_comp   VIN     HYS}}
+        {xp10  pfet_g5v0d10v5  1    4  1 {HYS        VIN     hys_b}}
+    }}
+}]
+
+# ------------------------------------------------------------
+# Stage 2, gain stage and output inverters
+# ------------------------------------------------------------
+# These two rows follow the schematic's stage 2 and gain stage. A device
+# is {name type w l fingers {gate strips...}}, placed left to right.
+set gain_pmos {
+    {n VIN {
+        {xp2t  pfet_g5v0d10v5 6     10  1 {VBP       VIN      tail2_c}}
+        {xp2c  pfet_g5v0d10v5 6      2  1 {VBPC      tail2_c  tail2}}
+        {xp3t  pfet_g5v0d10v5 3     10  1 {VBP       VIN      gain_c}}
+        {xp3c  pfet_g5v0d10v5 3      2  1 {VBPC      gain_c   gain_out}}
+        {xp3s  pfet_g5v0d10v5 0.42   6  1 {GND       trip_ref gain_out}}
+        {xp3r  pfet_g5v0d10v5 0.42  20  1 {trip_ref  VIN      trip_ref}}
+        {xp4   pfet_g5v0d10v5 0.42   4  1 {gain_out  VIN      comp_b}}
+        {xp5   pfet_g5v0d10v5 4    0.5  1 {comp_b    VIN      COMP}}
+    }}
+    {n tail2 {
+        {xp2s  pfet_g5v0d10v5 20     4  1 {pre_sense tail2    dec_out}}
+        {xp2r  pfet_g5v0d10v5 20     4  1 {pre_ref   tail2    dec_mirror}}
+    }}
+}
+set gain_nmos {
+    {p GND {
+        {xn2r  nfet_g5v0d10v5 4      4  1 {dec_mirror GND        dec_mirror}}
+        {xn2s  nfet_g5v0d10v5 4      4  1 {dec_mirror GND        dec_out}}
+        {xn2d1 nfet_g5v0d10v5 0.5   20  1 {VIN        dec_out    dec_shunt1}}
+        {xn2d2 nfet_g5v0d10v5 0.5   20  1 {VIN        dec_shunt1 dec_mirror}}
+        {xn3   nfet_g5v0d10v5 4      4  1 {dec_out    GND        gain_out}}
+        {xn3r  nfet_g5v0d10v5 0.42  20  1 {trip_ref   GND        trip_ref}}
+        {xn4   nfet_g5v0d10v5 0.42   4  1 {gain_out   GND        comp_b}}
+        {xn5   nfet_g5v0d10v5 2    0.5  1 {comp_b     GND        COMP}}
+    }}
+}
+set bottom [device_row xg $c_x [expr {$bottom - 3.0}] $gain_pmos]
+set bottom [device_row xh $c_x [expr {$bottom - 4.0}] $gain_nmos]
+
+# ------------------------------------------------------------
+# Stage-1 loads, select logic and M10
+# ------------------------------------------------------------
+# M10 is two 14 um fingers around MID, beside its half-size dummy.
+set bottom [device_row xl $c_x [expr {$bottom - 3.0}] {
+    {p GND {
+        {xn1s  nfet_g5v0d10v5 4     10  1 {pre_sense  GND       pre_sense}}
+        {xn1r  nfet_g5v0d10v5 4     10  1 {pre_ref    GND       pre_ref}}
+        {xn6   nfet_g5v0d10v5 1    0.5  1 {FORCE_EN   GND       force_en_b}}
+        {xn7a  nfet_g5v0d10v5 1    0.5  1 {FORCE_EN   sel_force nand7}}
+        {xn7b  nfet_g5v0d10v5 1    0.5  1 {FORCE_VAL  nand7     GND}}
+        {xn8a  nfet_g5v0d10v5 1    0.5  1 {force_en_b sel_comp  nand8}}
+        {xn8b  nfet_g5v0d10v5 1    0.5  1 {COMP       nand8     GND}}
+        {xn9a  nfet_g5v0d10v5 1      4  1 {sel_force  HYS       nand9}}
+        {xn9b  nfet_g5v0d10v5 1      4  1 {sel_comp   nand9     GND}}
+        {xn10  nfet_g5v0d10v5 0.5    4  1 {HYS        GND       hys_b}}
+        {xm10  nfet_g5v0d10v5 14   0.5  2 {HYS        GND       MID GND}}
+        {xm10d nfet_g5v0d10v5 14   0.5  1 {hys_b      MID       MID}}
+    }}
+}]
+
+# Spines
+set x -1e9
+dict for {id t} $tracks {set x [expr {max($x, [dict get $t x2])}]}
+spines_from [expr {$x + 3.0}] {VIN GND VBP VBPC VBN REF ISNS FORCE_EN FORCE_VAL COMP HYS}
+
+finish_cell {VIN GND VBP VBPC VBN REF ISNS FORCE_EN FORCE_VAL COMP HYS}
+write_cell
+
+quit -noprompt
