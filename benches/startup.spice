@@ -60,7 +60,9 @@ set bias_final = "$&bias_final"
 let bias_ua = $bias_final*1e6
 print bias_ua
 
-tran 20n 60u
+* The step is held to 10 ns. With free steps the solver stalled at the
+* switch driver's output stage 53 us into the run at ff_cold and 5.5 V.
+tran 20n 60u 0 10n
 let bias_error = abs(i(vmonitor)/$bias_final - 1)
 meas tran bias_at_50 find i(vmonitor) at=50u
 let bias_err_pct = abs(bias_at_50/$bias_final - 1)*100

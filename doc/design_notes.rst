@@ -195,3 +195,57 @@ loop and was not found further. No nodeset is used, because a nodeset only
 helps the first point. Gmin stepping stays, and each bench is held to its CPU
 target instead.
 
+
+21. Thick-oxide marker of the substrate ring
+============================================
+
+The kit's 5 V substrate guard ring has 0.17 um of tap, and the thick-oxide
+marker that Magic generates around it came out 0.54 um wide, under the 0.6 um
+minimum (hvi.1), in the KLayout DRC of sensor_front's sink row. Each side of
+every substrate ring and tap bar is widened to 0.29 um of tap, and drc then
+passed.
+
+22. Latch-up distance in the input quads
+========================================
+
+With taps only on the ring around the 2 x 6 quad of 25/4 devices, Magic's rules
+in the DRC of sensor_front found p-diffusion over 15 um from an n-tap (LU.3) in
+the middle columns. A vertical well tap now crosses the quad on its axis of
+symmetry, with the two halves 1.5 um apart, so the common centroid is kept, and
+the same quad serves the comparator's input pair.
+
+23. Spines beside the MIM capacitor
+===================================
+
+Metal3 spines 0.6 um from the compensation capacitor's bottom plate failed
+capm.11 (1.34 um) and capm.2b_a (1.2 um) in the DRC of sensor_front. Only the
+VIN spine, which is the bottom plate's own net, now touches the capacitor, and
+the next spine is 2.6 um away. The top plate reaches the D spine on metal4.
+
+24. Taps in the comparator's device rows
+========================================
+
+In the first comparator layout, rows with many gate and drain tracks put the
+ring taps more than 15 um from some devices, and the DRC showed LU.2 and LU.3
+errors. A tap bar now stands in every gap between two devices in a row, and
+the comparator passed DRC.
+
+25. Sweep range of the comparator block bench
+=============================================
+
+The comparator block bench first swept its 1 Mohm feed over 5.2 V to 5.8 V,
+which holds the upper trip at tt only. At ss_cold the high res_high_po corner
+moves the trip below that range and the coarse measure found nothing. The
+coarse sweep now covers 3.5 V to 8.5 V in 50 mV steps, with a fine sweep of
+1 mV steps around the crossing, and the bench ran at every corner.
+
+26. Solver stall in the start-up bench at ff_cold
+=================================================
+
+After the new reference and comparator, the start-up bench at ff_cold and
+VIN 5.5 V (the run of the project row on the reference current) stopped at
+53.5 us with a time step too small at the source of the switch driver's last
+NMOS, so the run gave no figure. The maximum-order-2 Gear rule did not help,
+and the trapezoidal rule ran through but read a bias error of 3.7 % at 50 us
+against 0.006 % with Gear. The transient step is held to 10 ns, and the run
+then finished in 28 s with the same figures as the other corners.
