@@ -249,3 +249,82 @@ NMOS, so the run gave no figure. The maximum-order-2 Gear rule did not help,
 and the trapezoidal rule ran through but read a bias error of 3.7 % at 50 us
 against 0.006 % with Gear. The transient step is held to 10 ns, and the run
 then finished in 28 s with the same figures as the other corners.
+
+27. Gain node pulled to ground by its own device
+================================================
+
+The gain device xn3 had a 3 uA current-source pull-up but nothing limiting its
+pull-down, and the PMOS shunt to the replica passes little current once the
+node is below the replica. In the lower-trip state the node rested 1.9 V to
+2.0 V below the first inverter's threshold (comparator block deck at tt,
+142 ns lower-trip delay), and the delay bench gave td_low_ns = 201 ns at
+ff_cold and 4.5 V. The gain stage is now a differential pair with a mirror
+load, whose tail copies the stage-2 mirror diode, so the node is pushed by at
+most the tail current in either direction.
+
+28. Replica dragged by the gain-stage current
+=============================================
+
+With the current-limited stage driving the old replica (w = 0.42 um,
+l = 20 um, about 1.5 uA) through a MOS shunt, the current drawn out of the
+replica pulled it down to 1.0 V, and the gain node still sat 1.3 V below the
+threshold (block deck, tt). With the replica tied straight to the gain node,
+the node stayed within 50 mV to 150 mV, but the first inverter never left its
+linear range, the output inverter drew 58 uA to 216 uA, and the upper-trip
+delay rose to 208 ns at tt and 332 ns at ss_cold with 0.6 times bias. A shunt
+now sits between the node and the replica and sets a swing of a few hundred
+mV, and a small middle stage follows the first inverter.
+
+29. Gain-stage tail out of saturation
+=====================================
+
+A tail gated from VBN needs about 0.49 V across it, but the pair's common
+source sits near 0.12 V, so the tail ran in triode at 1.1 uA of its 3 uA
+(block deck, tt). Its current grew in the lower-trip state as dec_out rose,
+which made the swing lopsided (+0.24 V and -0.73 V). The tail is gated from the
+stage-2 mirror diode at half its density, and it then saturates at 0.3 V.
+
+30. Replica width and the narrow-width effect
+=============================================
+
+A replica of w = 0.84 um devices sat 0.1 V below the threshold of the
+w = 0.42 um first inverter at ss_cold and 5.5 V, which moved both static trips
+up by about 2.2 mV in the delay bench (212.15 mV and 192.13 mV against
+209.70 mV and 189.92 mV). The replica is now three of the inverter's own
+w = 0.42 um, l = 4 um devices in series on each side, and the static trips stay
+between 209.07 mV and 209.53 mV at every corner.
+
+31. MOS shunt spread over the corners
+=====================================
+
+With a complementary MOS shunt the gain node rested -1.38 V and +1.50 V from
+the threshold at ss_hot and 4.5 V with 1.7 times bias, and only -0.24 V and
++0.30 V at ff_cold with 0.6 times bias (block deck), because the shunt's
+resistance rises at the hot corners where the bias current is also highest.
+A 250 kohm res_high_po shunt gives -1.17 V and +1.19 V against -0.30 V and
++0.38 V, and cut both trip delays at ss_hot by 14 ns to 15 ns.
+
+32. Double DRV edge on the slow ramp
+====================================
+
+With the faster chain, the testmode bench at ff_cold saw DRV rise again 19 ns
+after its normal-mode upper-trip fall (vlo_mv 209.11 mV, match_mv 19.83 mV). On
+the 0.5 mV/us ramp the chain stayed near mid-rail for about 150 ns, and the DRV
+edge and the M10 kick pushed the first inverter back while the gain node did
+not move. A 0.4 uA keeper limited from VBP and VBN cured it, but it
+regenerated slowly, so td_low_ns rose to 157 ns at ff_cold and 4.5 V and the
+delay run at ff_cold and 5.5 V aborted. A 2 fF capacitor from comp_b to the
+gain node tripped 0.4 mV to 0.7 mV early on the slow ramp, and one from COMP to
+the first inverter's output oscillated in the block deck. The middle stage is
+now a Schmitt trigger with about 0.15 V of hysteresis at its input.
+
+33. Switch turn-off time step after a trip
+==========================================
+
+With the Schmitt feedback devices at l = 2 um, the loop bench at tt and 5.5 V
+stopped at 6.14 us with a time step too small at the source of the board
+driver's xn3, at the switch turn-off right after an upper trip. With
+l = 3 um the run finished, and all 15 corner and supply runs of the loop bench
+then completed. The stall lies in the board's switch turn-off and depends on
+the exact DRV timing, so it can come back after any change to that timing
+(note 26 met the same stall in the start-up bench).

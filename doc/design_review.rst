@@ -142,7 +142,10 @@ The findings and their coverage are listed in the table below.
        -40 C with high passives, so the quiescent current reaches 96 uA and the
        lower-trip delay 201 ns.
      - Serious
-     - @F1_FIX@
+     - The multiplier's NMOS pair runs in weak inversion (K = 8), so the
+       current follows UT/R and spans 0.72 to 1.56 times nominal over the
+       corners and crossings. The lock's ss_hot has low passives and ff_cold
+       high passives.
      - project row startup_bias_current (5 uA to 20 uA) at every corner, every
        row at the re-paired corners, the crossing runs
      - @F1_STATE@
@@ -151,7 +154,9 @@ The findings and their coverage are listed in the table below.
        threshold replica, so td_low_ns reaches 157.5 ns at ff with high
        passives and 5.5 V, and 201 ns at 4.5 V.
      - Serious
-     - @F2_FIX@
+     - The gain stage is a current-limited differential stage tied to the
+       threshold replica through a poly shunt, so neither state can pull the
+       gain node to a rail. A small Schmitt stage follows it.
      - project row delay_lower (td_low_ns at most 150 ns, VIN 4.5 V and
        5.5 V, every corner), iavg rows
      - @F2_STATE@
@@ -159,7 +164,9 @@ The findings and their coverage are listed in the table below.
      - Every .dc point of the IP, and the operating point of the reference
        alone, needs gmin stepping.
      - Moderate
-     - @F3_FIX@
+     - Not removed. The stepping comes from the kit's 5 V NMOS model in a
+       self-biased loop, not from the start-up branch or the cascode lines
+       (design note 20). The sweeps stay coarse and fine.
      - run time and log of the delay bench's .dc sweeps
      - @F3_STATE@
    * - F4
@@ -205,7 +212,9 @@ The findings and their coverage are listed in the table below.
      - A weak-inversion multiplier pair cannot feed the bias lines, because
        the sensor's sinks would carry a few nA a square.
      - Serious
-     - @C1_FIX@
+     - The multiplier's gates feed no other block. VBP, VBPC, VBN and VBNC
+       come from strong-inversion diodes on branches mirrored from it, and
+       VBN's diode is the sensor's own sink.
      - startup_bias_current, offset_sigma and quiescent rows
      - @C1_STATE@
    * - C2
