@@ -6,6 +6,8 @@ CROSSING_CONFIG  = benches/crossings.toml
 CROSSING_CORNERS = ss_cold_hv ff_hot_lv ss_hot_hires_lv ss_hot_hires_hv \
                    ff_cold_lores_lv ff_cold_lores_hv sf_cold_lv fs_hot_hv
 CROSSING_BENCHES = trip testmode delay stability startup iq supply loop
+CROSSING_FLAGS  ?=
+CROSSING_DOC    ?= doc/crossings.rst
 BENCH   ?= loop
 CORNER  ?= tt
 PYTHON  ?= python3
@@ -68,12 +70,13 @@ sim: rtl layout
 crossings: rtl layout
 	rm -rf build/crossings
 	@for corner in $(CROSSING_CORNERS); do \
-	  signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $$corner -j 6 \
+	  signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $$corner -j 6 $(CROSSING_FLAGS) \
 	    --out build/crossings/$$corner > build/crossings_$$corner.log 2>&1; \
-	  signoff sim $(CROSSING_CONFIG) startup --corner $$corner --at vdd=5.5 \
+	  signoff sim $(CROSSING_CONFIG) startup --corner $$corner --at vdd=5.5 $(CROSSING_FLAGS) \
 	    --out build/crossings/$$corner-startup-5.5 > build/crossings_$$corner-startup.log 2>&1; \
 	done
-	$(PYTHON) -m dip_led_current_sense.crossings build/crossings doc/crossings.rst
+	$(PYTHON) -m dip_led_current_sense.crossings build/crossings $(CROSSING_DOC) \
+	  --command "make crossings $(if $(CROSSING_FLAGS),CROSSING_FLAGS=$(CROSSING_FLAGS))"
 
 # ------------------------------------------------------------
 # Checks
