@@ -66,15 +66,16 @@ sim: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Outside CI. Each crossing runs every short bench at the VIN of its rows,
-# and the start-up bench once more at the other supply end.
+# and the start-up bench once more at the other supply end. Four crossings
+# run side by side on two cores each.
 crossings: rtl layout
 	rm -rf build/crossings
-	@for corner in $(CROSSING_CORNERS); do \
-	  signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $$corner -j 6 $(CROSSING_FLAGS) \
-	    --out build/crossings/$$corner > build/crossings_$$corner.log 2>&1; \
-	  signoff sim $(CROSSING_CONFIG) startup --corner $$corner --at vdd=5.5 $(CROSSING_FLAGS) \
-	    --out build/crossings/$$corner-startup-5.5 > build/crossings_$$corner-startup.log 2>&1; \
-	done
+	mkdir -p build/crossings
+	@echo $(CROSSING_CORNERS) | tr ' ' '\n' | xargs -P 4 -I CORNER sh -c '\
+	  signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner CORNER -j 2 $(CROSSING_FLAGS) \
+	    --out build/crossings/CORNER > build/crossings/CORNER.log 2>&1; \
+	  signoff sim $(CROSSING_CONFIG) startup --corner CORNER --at vdd=5.5 $(CROSSING_FLAGS) \
+	    --out build/crossings/CORNER-startup-5.5 > build/crossings/CORNER-startup-5.5.log 2>&1; true'
 	$(PYTHON) -m dip_led_current_sense.crossings build/crossings $(CROSSING_DOC) \
 	  --command "make crossings $(if $(CROSSING_FLAGS),CROSSING_FLAGS=$(CROSSING_FLAGS))"
 
