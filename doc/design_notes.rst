@@ -328,3 +328,18 @@ l = 3 um the run finished, and all 15 corner and supply runs of the loop bench
 then completed. The stall lies in the board's switch turn-off and depends on
 the exact DRV timing, so it can come back after any change to that timing
 (note 26 met the same stall in the start-up bench).
+
+34. Half-current cascode replica and the operating point
+========================================================
+
+The core cascode replica of the reference was run at half current (two
+w=2.5 l=10 PMOS in series, a w=20 NMOS and twelve degeneration segments) to
+bring the quiescent current at tt from 40.9 uA to 39.7 uA, under the stretch
+goal of 40 uA. The start-up bench was unchanged at every corner, but in the
+crossing run the delay bench at ss, -40 C and 4.5 V gave no figure. The
+operating point of its transient failed in dynamic and true gmin stepping and
+in source stepping, and ngspice's transient operating point then left the
+inductor at 0.45 A instead of 0.935 A, so the ramp never reached the upper
+trip. With the replica at full current the same deck converges by dynamic gmin
+stepping. This is the fragile convergence of note 20, and the replica is back
+at full current, so the stretch goal is missed by 0.9 uA.

@@ -40,23 +40,16 @@ xr_degen_b   degen_m   GND      GND  sky130_fd_pr__res_high_po w=1 l=48
 * Core nmos cascode gate
 * ------------------------------------------------------------
 
-* A half-current replica of the core cascode over six times the
-* degeneration puts 3*UT*ln(8) across the core pair, about 0.23 V at tt.
-xmp_ncas_a   ncas_p    pgate  VIN       VIN  sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=10 ad=0.73 as=0.73 pd=5.58  ps=5.58   $ two in series, half the core current
-xmp_ncas_b   ncas      pgate  ncas_p    VIN  sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=10 ad=0.73 as=0.73 pd=5.58  ps=5.58
-xmn_ncas     ncas      ncas   ncas_r    GND  sky130_fd_pr__nfet_g5v0d10v5 w=20  l=2  ad=5.8  as=5.8  pd=40.58 ps=40.58  $ half width, core density
-xr_ncas_01  ncas_r    ncas_m1  GND  sky130_fd_pr__res_high_po w=1 l=48
-xr_ncas_02  ncas_m1   ncas_m2  GND  sky130_fd_pr__res_high_po w=1 l=48
-xr_ncas_03  ncas_m2   ncas_m3  GND  sky130_fd_pr__res_high_po w=1 l=48
-xr_ncas_04  ncas_m3   ncas_m4  GND  sky130_fd_pr__res_high_po w=1 l=48
-xr_ncas_05  ncas_m4   ncas_m5  GND  sky130_fd_pr__res_high_po w=1 l=48
-xr_ncas_06  ncas_m5   ncas_m6  GND  sky130_fd_pr__res_high_po w=1 l=48
-xr_ncas_07  ncas_m6   ncas_m7  GND  sky130_fd_pr__res_high_po w=1 l=48
-xr_ncas_08  ncas_m7   ncas_m8  GND  sky130_fd_pr__res_high_po w=1 l=48
-xr_ncas_09  ncas_m8   ncas_m9  GND  sky130_fd_pr__res_high_po w=1 l=48
-xr_ncas_10  ncas_m9   ncas_m10 GND  sky130_fd_pr__res_high_po w=1 l=48
-xr_ncas_11  ncas_m10  ncas_m11 GND  sky130_fd_pr__res_high_po w=1 l=48
-xr_ncas_12  ncas_m11  GND      GND  sky130_fd_pr__res_high_po w=1 l=48
+* A replica of the core cascode over three degeneration segments puts
+* 3*UT*ln(8) across the core pair, about 0.23 V at tt.
+xmp_ncas     ncas      pgate  VIN       VIN  sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=10 ad=0.73 as=0.73 pd=5.58  ps=5.58
+xmn_ncas     ncas      ncas   ncas_r    GND  sky130_fd_pr__nfet_g5v0d10v5 w=40  l=2  ad=11.6 as=11.6 pd=80.58 ps=80.58
+xr_ncas_a    ncas_r    ncas_m1  GND  sky130_fd_pr__res_high_po w=1 l=48
+xr_ncas_b    ncas_m1   ncas_m2  GND  sky130_fd_pr__res_high_po w=1 l=48
+xr_ncas_c    ncas_m2   ncas_m3  GND  sky130_fd_pr__res_high_po w=1 l=48
+xr_ncas_d    ncas_m3   ncas_m4  GND  sky130_fd_pr__res_high_po w=1 l=48
+xr_ncas_e    ncas_m4   ncas_m5  GND  sky130_fd_pr__res_high_po w=1 l=48
+xr_ncas_f    ncas_m5   GND      GND  sky130_fd_pr__res_high_po w=1 l=48
 
 * ------------------------------------------------------------
 * VBP line
