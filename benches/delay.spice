@@ -74,7 +74,9 @@ set static_low = "$&static_low"
 
 * normal mode on the inductor's ramp
 alter vforce_en dc=0
-tran 5n 12u
+* The step is held to 2 ns. With free steps the solver stalled at the
+* switch turn-off 8.3 us into the run at sf, -40 C and 5.5 V.
+tran 5n 12u 0 2n
 let sense = v(vin) - v(cs)
 meas tran cross_high when sense=$static_high rise=1
 meas tran drv_fall   when v(drv)=v(half) fall=1

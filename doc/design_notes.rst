@@ -343,3 +343,13 @@ inductor at 0.45 A instead of 0.935 A, so the ramp never reached the upper
 trip. With the replica at full current the same deck converges by dynamic gmin
 stepping. This is the fragile convergence of note 20, and the replica is back
 at full current, so the stretch goal is missed by 0.9 uA.
+
+35. Solver stall in the delay bench at sf, -40 C
+================================================
+
+In the crossing run on the schematic, the delay bench at sf, -40 C and
+VIN 5.5 V stopped at 8.26 us, at the switch turn-off after the upper trip,
+with a time step too small, so neither delay row had a figure there. A
+maximum step of 5 ns still met a step too small, and with the step held to
+2 ns the run finished with td_ns = 92.7 ns and td_low_ns = 89.3 ns, in 112 s
+with a second run beside it. The delay bench holds its step to 2 ns.
