@@ -69,24 +69,48 @@ xn2d1 dec_out    VIN dec_shunt1 GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0
 xn2d2 dec_shunt1 VIN dec_mirror GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ------------------------------------------------------------
-* Gain stage and output inverters
+* Gain stage: current-limited transconductor into the threshold
 * ------------------------------------------------------------
-xp3t  gain_c   VBP     VIN    VIN sky130_fd_pr__pfet_g5v0d10v5 w=3 l=10 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 3 uA load
-xp3c  gain_out VBPC    gain_c VIN sky130_fd_pr__pfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xn3   gain_out dec_out GND    GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ replica of mirror density
+* The tail is gated by the stage-2 mirror diode and copies it at half
+* its density (about 1.4 uA), so it needs no bias line of its own. The
+* output can only source or sink the tail current, so neither state can
+* pull the gain node to a rail.
+xn3t  gain_tail dec_mirror GND       GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ half the mirror density
+xn3   gain_mir  dec_out    gain_tail GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ wide, keeps the tail saturated
+xn3o  gain_out  dec_mirror gain_tail GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp3m  gain_mir  gain_mir   VIN       VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp3o  gain_out  gain_mir   VIN       VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* The shunt ties the gain node to a replica of the first inverter's
-* threshold, so the node crosses that threshold at the balance point
-* and tracks the ramp instead of slewing from a rail. A shorter shunt
-* is faster but leaves the node inside the inverter's conduction range
-* between trips and raises the supply current.
+* The gain node is tied to the threshold replica through a poly shunt,
+* which sets the node's gain and its swing. A MOS shunt doubled the
+* swing at the hot corners, where the bias current is highest.
+xrg_1 gain_out gain_r1  GND sky130_fd_pr__res_high_po w=0.35 l=50  $ 250 kohm in five segments
+xrg_2 gain_r1  gain_r2  GND sky130_fd_pr__res_high_po w=0.35 l=50
+xrg_3 gain_r2  gain_r3  GND sky130_fd_pr__res_high_po w=0.35 l=50
+xrg_4 gain_r3  gain_r4  GND sky130_fd_pr__res_high_po w=0.35 l=50
+xrg_5 gain_r4  trip_ref GND sky130_fd_pr__res_high_po w=0.35 l=50
 
-xp3s  gain_out GND     trip_ref VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ sets gain and swing
-xp3r  trip_ref trip_ref VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ threshold replica
-xn3r  trip_ref trip_ref GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ threshold replica
+* The replica is built from the first inverter's own unit device,
+* three in series on each side. A wider replica device sat 0.1 V below
+* the inverter's threshold at ss_cold and 5.5 V (narrow-width effect),
+* which moved both trips up by 2 mV.
+xp3r1 rep_p1   trip_ref VIN    VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp3r2 rep_p2   trip_ref rep_p1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp3r3 trip_ref trip_ref rep_p2 VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn3r3 trip_ref trip_ref rep_n2 GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn3r2 rep_n2   trip_ref rep_n1 GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn3r1 rep_n1   trip_ref GND    GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-xp4   comp_b gain_out VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ same W/L ratio as replica
-xn4   comp_b gain_out GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* ------------------------------------------------------------
+* Output inverters
+* ------------------------------------------------------------
+* The chain has three inverters, so xn3o takes dec_mirror and the gain
+* node rises with dec_out. The small middle inverter keeps the load on
+* the first one low.
+xp4   gain_inv gain_out VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ replica unit
+xn4   gain_inv gain_out GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp4b  comp_b   gain_inv VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn4b  comp_b   gain_inv GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xp5   COMP   comp_b   VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ drives about 50 fF
 xn5   COMP   comp_b   GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
