@@ -118,8 +118,8 @@ proc mos {name type w l nf x y} {
 }
 
 # Row of equal resistor segments inside one guard ring
-proc resistors {name count w l x y n_guard} {
-    set cell [generated sky130_fd_pr__res_high_po_2p85 w $w l $l nx $count m 1 \
+proc resistors {name count w l x y n_guard {size 2p85}} {
+    set cell [generated sky130_fd_pr__res_high_po_$size w $w l $l nx $count m 1 \
         guard 1 hv_guard 1 n_guard $n_guard]
     if {![dict exists $::shapes $cell]} {
         dict set ::shapes $cell [list [extent $cell xpolycontact] [extent $cell ppolyres] \
@@ -622,22 +622,28 @@ set bottom [device_row xf $c_x [expr {$bottom - 3.0}] {
 # ------------------------------------------------------------
 # Stage 2, gain stage and output inverters
 # ------------------------------------------------------------
-# These two rows follow the schematic's stage 2 and gain stage. A device
-# is {name type w l fingers {gate strips...}}, placed left to right.
+# These two rows follow the schematic's stage 2, gain stage and output
+# chain. A device is {name type w l fingers {gate strips...}}, placed
+# left to right. The replica units sit on either side of xp4 and xn4,
+# which they must match.
 set gain_pmos {
     {n VIN {
-        {xp2t  pfet_g5v0d10v5 6     10  1 {VBP       VIN      tail2_c}}
-        {xp2c  pfet_g5v0d10v5 6      2  1 {VBPC      tail2_c  tail2}}
-        {xp3t  pfet_g5v0d10v5 3     10  1 {VBP       VIN      gain_c}}
-        {xp3c  pfet_g5v0d10v5 3      2  1 {VBPC      gain_c   gain_out}}
-        {xp3s  pfet_g5v0d10v5 0.42   6  1 {GND       trip_ref gain_out}}
-        {xp3r  pfet_g5v0d10v5 0.42  20  1 {trip_ref  VIN      trip_ref}}
-        {xp4   pfet_g5v0d10v5 0.42   4  1 {gain_out  VIN      comp_b}}
-        {xp5   pfet_g5v0d10v5 4    0.5  1 {comp_b    VIN      COMP}}
+        {xp2t  pfet_g5v0d10v5 6     10  1 {VBP       VIN       tail2_c}}
+        {xp2c  pfet_g5v0d10v5 6      2  1 {VBPC      tail2_c   tail2}}
+        {xp3m  pfet_g5v0d10v5 2      4  1 {gain_mir  VIN       gain_mir}}
+        {xp3o  pfet_g5v0d10v5 2      4  1 {gain_mir  VIN       gain_out}}
+        {xp3r1 pfet_g5v0d10v5 0.42   4  1 {trip_ref  VIN       rep_p1}}
+        {xp3r2 pfet_g5v0d10v5 0.42   4  1 {trip_ref  rep_p1    rep_p2}}
+        {xp4   pfet_g5v0d10v5 0.42   4  1 {gain_out  VIN       gain_inv}}
+        {xp3r3 pfet_g5v0d10v5 0.42   4  1 {trip_ref  rep_p2    trip_ref}}
+        {xp4a  pfet_g5v0d10v5 0.42 0.5  1 {gain_inv  VIN       schmitt_p}}
+        {xp4b  pfet_g5v0d10v5 0.42 0.5  1 {gain_inv  schmitt_p comp_b}}
+        {xp4f  pfet_g5v0d10v5 0.42   2  1 {comp_b    schmitt_p GND}}
+        {xp5   pfet_g5v0d10v5 4    0.5  1 {comp_b    VIN       COMP}}
     }}
     {n tail2 {
-        {xp2s  pfet_g5v0d10v5 20     4  1 {pre_sense tail2    dec_out}}
-        {xp2r  pfet_g5v0d10v5 20     4  1 {pre_ref   tail2    dec_mirror}}
+        {xp2s  pfet_g5v0d10v5 20     4  1 {pre_sense tail2     dec_out}}
+        {xp2r  pfet_g5v0d10v5 20     4  1 {pre_ref   tail2     dec_mirror}}
     }}
 }
 set gain_nmos {
@@ -646,14 +652,41 @@ set gain_nmos {
         {xn2s  nfet_g5v0d10v5 4      4  1 {dec_mirror GND        dec_out}}
         {xn2d1 nfet_g5v0d10v5 0.5   20  1 {VIN        dec_out    dec_shunt1}}
         {xn2d2 nfet_g5v0d10v5 0.5   20  1 {VIN        dec_shunt1 dec_mirror}}
-        {xn3   nfet_g5v0d10v5 4      4  1 {dec_out    GND        gain_out}}
-        {xn3r  nfet_g5v0d10v5 0.42  20  1 {trip_ref   GND        trip_ref}}
-        {xn4   nfet_g5v0d10v5 0.42   4  1 {gain_out   GND        comp_b}}
+        {xn3t  nfet_g5v0d10v5 2      4  1 {dec_mirror GND        gain_tail}}
+        {xn3   nfet_g5v0d10v5 8      2  1 {dec_out    gain_mir   gain_tail}}
+        {xn3o  nfet_g5v0d10v5 8      2  1 {dec_mirror gain_tail  gain_out}}
+        {xn3r1 nfet_g5v0d10v5 0.42   4  1 {trip_ref   GND        rep_n1}}
+        {xn3r2 nfet_g5v0d10v5 0.42   4  1 {trip_ref   rep_n1     rep_n2}}
+        {xn4   nfet_g5v0d10v5 0.42   4  1 {gain_out   GND        gain_inv}}
+        {xn3r3 nfet_g5v0d10v5 0.42   4  1 {trip_ref   rep_n2     trip_ref}}
+        {xn4a  nfet_g5v0d10v5 0.42 0.5  1 {gain_inv   GND        schmitt_n}}
+        {xn4b  nfet_g5v0d10v5 0.42 0.5  1 {gain_inv   schmitt_n  comp_b}}
+        {xn4f  nfet_g5v0d10v5 0.42   2  1 {comp_b     schmitt_n  VIN}}
         {xn5   nfet_g5v0d10v5 2    0.5  1 {comp_b     GND        COMP}}
     }}
 }
 set bottom [device_row xg $c_x [expr {$bottom - 3.0}] $gain_pmos]
 set bottom [device_row xh $c_x [expr {$bottom - 4.0}] $gain_nmos]
+
+# Gain shunt
+# The five 0.35/50 segments stand left of both rows. Their ends and ring
+# tie reach out to the rows' own tracks, since any new track that ran on
+# to a spine would cross the rows' tracks. The joins stay local.
+set rg_top    [track_y xg_g_trip_ref]
+set rg_bottom [track_y xh_s_gain_out]
+resistors xrg 5 0.35 50 [expr {$c_x - 9.0}] [expr {($rg_top + $rg_bottom) / 2.0}] 0 0p35
+set rg_join_top    [expr {[dict get $devices xrg ring_top] + 1.2}]
+set rg_join_bottom [expr {[dict get $devices xrg ring_bottom] - 1.2}]
+foreach y [list $rg_join_top $rg_join_bottom] {
+    foreach id {xg_g_trip_ref xh_s_gain_out xh_s_GND} {
+        if {abs($y - [track_y $id]) < 0.8} {error "gain shunt track at $y meets $id"}
+    }
+}
+set rg_end [string_of xrg {0 1 2 3 4} $rg_join_top $rg_join_bottom rg \
+    {0 gain_r1 1 gain_r2 2 gain_r3 3 gain_r4}]
+head xrg 0 bottom xh_s_gain_out
+head xrg 4 $rg_end xg_g_trip_ref
+tie [dict get $devices xrg ring_left] [dict get $devices xrg ring_bottom] xh_s_GND
 
 # ------------------------------------------------------------
 # Stage-1 loads, select logic and M10
