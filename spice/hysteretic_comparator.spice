@@ -106,7 +106,7 @@ xn3r1 rep_n1   trip_ref GND    GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.
 * ------------------------------------------------------------
 * The chain has three stages, so xn3o takes dec_mirror and the gain
 * node rises with dec_out. The middle stage is a small Schmitt trigger
-* with about 0.3 V of hysteresis at gain_inv, well under 0.1 mV at the
+* with about 0.15 V of hysteresis at gain_inv, well under 0.1 mV at the
 * input. On a slow ramp the chain sits near mid-rail for about 150 ns,
 * and without it the DRV edge and the M10 kick flipped the chain back
 * (double DRV edge in the testmode bench at ff_cold).
@@ -115,10 +115,10 @@ xn4   gain_inv  gain_out GND       GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 a
 
 xp4a  schmitt_p gain_inv VIN       VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xp4b  comp_b    gain_inv schmitt_p VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xp4f  schmitt_p comp_b   GND       VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ sets the hysteresis
+xp4f  schmitt_p comp_b   GND       VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=3 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ sets the hysteresis
 xn4b  comp_b    gain_inv schmitt_n GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xn4a  schmitt_n gain_inv GND       GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xn4f  schmitt_n comp_b   VIN       GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ sets the hysteresis
+xn4f  schmitt_n comp_b   VIN       GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=3 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ sets the hysteresis
 
 xp5   COMP   comp_b   VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ drives about 50 fF
 xn5   COMP   comp_b   GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
