@@ -638,7 +638,7 @@ set gain_pmos {
         {xp3r3 pfet_g5v0d10v5 0.42   4  1 {trip_ref  rep_p2    trip_ref}}
         {xp4a  pfet_g5v0d10v5 0.42 0.5  1 {gain_inv  VIN       schmitt_p}}
         {xp4b  pfet_g5v0d10v5 0.42 0.5  1 {gain_inv  schmitt_p comp_b}}
-        {xp4f  pfet_g5v0d10v5 0.42   2  1 {comp_b    schmitt_p GND}}
+        {xp4f  pfet_g5v0d10v5 0.42   3  1 {comp_b    schmitt_p GND}}
         {xp5   pfet_g5v0d10v5 4    0.5  1 {comp_b    VIN       COMP}}
     }}
     {n tail2 {
@@ -661,7 +661,7 @@ set gain_nmos {
         {xn3r3 nfet_g5v0d10v5 0.42   4  1 {trip_ref   rep_n2     trip_ref}}
         {xn4a  nfet_g5v0d10v5 0.42 0.5  1 {gain_inv   GND        schmitt_n}}
         {xn4b  nfet_g5v0d10v5 0.42 0.5  1 {gain_inv   schmitt_n  comp_b}}
-        {xn4f  nfet_g5v0d10v5 0.42   2  1 {comp_b     schmitt_n  VIN}}
+        {xn4f  nfet_g5v0d10v5 0.42   3  1 {comp_b     schmitt_n  VIN}}
         {xn5   nfet_g5v0d10v5 2    0.5  1 {comp_b     GND        COMP}}
     }}
 }
