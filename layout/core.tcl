@@ -319,12 +319,21 @@ proc quad {prefix x top w l a b dummy ring} {
     return $bottom
 }
 
+# Nets in the listed order first, then the rest as they came
+proc arranged {nets order} {
+    set result {}
+    foreach net $order {if {$net in $nets} {lappend result $net}}
+    foreach net $nets {if {$net ni $result} {lappend result $net}}
+    return $result
+}
+
 # Row of devices in guard rings side by side, gate tracks above and
 # source and drain tracks below, all inside the rings. Each group is
 # {ring_kind ring_net devices}, and each device {name type w l nf nets},
-# where nets holds the gate, then the strips from left to right.
-# Returns the bottom of the rings.
-proc device_row {prefix x top groups} {
+# where nets holds the gate, then the strips from left to right. The
+# tracks follow the order in which their nets first come, unless the
+# two order lists give them. Returns the bottom of the rings.
+proc device_row {prefix x top groups {gate_order {}} {strip_order {}}} {
     set gates {}
     set nets  {}
     set pad_top 0
@@ -346,6 +355,8 @@ proc device_row {prefix x top groups} {
     foreach group $groups {
         if {[lindex $group 1] ni $nets} {lappend nets [lindex $group 1]}
     }
+    set gates [arranged $gates $gate_order]
+    set nets  [arranged $nets $strip_order]
 
     set y [expr {$top - 1.2}]
     foreach net $gates {track ${prefix}_g_$net $net $y; set y [expr {$y - 0.8}]}
@@ -385,12 +396,12 @@ proc device_row {prefix x top groups} {
     return $bottom
 }
 
-# Spines for every port and every net on more than one track, in order
-# from x to the right; returns the next free x.
-proc spines_from {x ports} {
+# Spines for the listed nets in order, then for every other net on more
+# than one track, from x to the right; returns the next free x.
+proc spines_from {x first} {
     set count [dict create]
     dict for {id t} $::tracks {dict incr count [dict get $t net]}
-    set nets $ports
+    set nets $first
     dict for {net n} $count {
         if {$n > 1 && $net ni $nets} {lappend nets $net}
     }
@@ -665,8 +676,20 @@ set gain_nmos {
         {xn5   nfet_g5v0d10v5 2    0.5  1 {comp_b     GND        COMP}}
     }}
 }
-set bottom [device_row xg $c_x [expr {$bottom - 3.0}] $gain_pmos]
-set bottom [device_row xh $c_x [expr {$bottom - 4.0}] $gain_nmos]
+
+# Track order
+# A fast node of the output chain has only quiet neighbours, or ones
+# that move the same way at a trip. A neighbour that moves the other way
+# kicks the slow gain node back across its threshold, and DRV chattered
+# in the trip bench while comp_b ran beside gain_inv.
+set pmos_gates  {pre_ref comp_b VBP gain_out trip_ref VBPC gain_inv gain_mir pre_sense}
+set pmos_strips {gain_mir dec_mirror gain_inv COMP VIN gain_out tail2_c trip_ref
+                 rep_p1 rep_p2 tail2 schmitt_p comp_b GND dec_out}
+set nmos_gates  {comp_b VIN dec_out gain_out trip_ref dec_mirror gain_inv}
+set nmos_strips {gain_mir dec_mirror gain_inv COMP GND gain_out gain_tail trip_ref
+                 rep_n1 rep_n2 dec_shunt1 schmitt_n comp_b VIN dec_out}
+set bottom [device_row xg $c_x [expr {$bottom - 3.0}] $gain_pmos $pmos_gates $pmos_strips]
+set bottom [device_row xh $c_x [expr {$bottom - 4.0}] $gain_nmos $nmos_gates $nmos_strips]
 
 # Gain shunt
 # The five 0.35/50 segments stand left of both rows. Their ends and ring
@@ -710,11 +733,16 @@ set bottom [device_row xl $c_x [expr {$bottom - 3.0}] {
 }]
 
 # Spines
+# The ports come first. The inner spines keep the gain node and the
+# replica between static nets, and the chain's fast nodes beside nets
+# that move the same way at a trip, as in the gain rows.
+set ports {VIN GND VBP VBPC VBN REF ISNS FORCE_EN FORCE_VAL COMP HYS}
 set x -1e9
 dict for {id t} $tracks {set x [expr {max($x, [dict get $t x2])}]}
-spines_from [expr {$x + 3.0}] {VIN GND VBP VBPC VBN REF ISNS FORCE_EN FORCE_VAL COMP HYS}
+spines_from [expr {$x + 3.0}] [list {*}$ports tail1 MID force_en_b trip_ref sel_force \
+    gain_out dec_out comp_b sel_comp hys_b pre_ref pre_sense gain_mir gain_inv dec_mirror]
 
-finish_cell {VIN GND VBP VBPC VBN REF ISNS FORCE_EN FORCE_VAL COMP HYS}
+finish_cell $ports
 write_cell
 
 quit -noprompt
