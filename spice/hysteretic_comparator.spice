@@ -82,8 +82,9 @@ xp3m  gain_mir  gain_mir   VIN       VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad
 xp3o  gain_out  gain_mir   VIN       VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * The gain node is tied to the threshold replica through a poly shunt,
-* which sets the node's gain and its swing. A MOS shunt doubled the
-* swing at the hot corners, where the bias current is highest.
+* which sets the node's gain and its swing. A MOS shunt spread the
+* swing further over the corners, because its resistance rises at the
+* hot corners, where the bias current is also highest.
 xrg_1 gain_out gain_r1  GND sky130_fd_pr__res_high_po w=0.35 l=50  $ 250 kohm in five segments
 xrg_2 gain_r1  gain_r2  GND sky130_fd_pr__res_high_po w=0.35 l=50
 xrg_3 gain_r2  gain_r3  GND sky130_fd_pr__res_high_po w=0.35 l=50
