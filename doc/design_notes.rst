@@ -353,3 +353,16 @@ with a time step too small, so neither delay row had a figure there. A
 maximum step of 5 ns still met a step too small, and with the step held to
 2 ns the run finished with td_ns = 92.7 ns and td_low_ns = 89.3 ns, in 112 s
 with a second run beside it. The delay bench holds its step to 2 ns.
+
+36. DRV chatter from wire coupling in the comparator's output chain
+===================================================================
+
+The trip bench on the extracted core at tt gave four DRV pulses under 300 ns
+at both trips with the first drawing of the new gain stage. The gain rows
+placed their tracks in the order the nets first came, so comp_b ran beside
+gain_inv (12.8 fF) and gain_inv beside gain_out (16 fF), and the fast nodes
+kicked the slow ones back across their thresholds. The gain rows and the
+spines now take an explicit order that keeps each fast node beside static nets
+or nets that move the same way, which leaves every such opposite-moving pair
+under 1 fF, and the same bench gives one DRV edge at each trip (209.26 mV and
+189.81 mV).

@@ -148,7 +148,7 @@ The findings and their coverage are listed in the table below.
        high passives.
      - project row startup_bias_current (5 uA to 20 uA) at every corner, every
        row at the re-paired corners, the crossing runs
-     - @F1_STATE@
+     - startup_bias_current met at four corners on the extracted core (7.2 uA to 15.6 uA), ff_cold at 5.5 V stopped by a solver stall and listed open; met at every crossing on the schematic
    * - F2
      - At the lower trip the comparator's gain node rests 1.97 V below its
        threshold replica, so td_low_ns reaches 157.5 ns at ff with high
@@ -159,7 +159,7 @@ The findings and their coverage are listed in the table below.
        gain node to a rail. A small Schmitt stage follows it.
      - project row delay_lower (td_low_ns at most 150 ns, VIN 4.5 V and
        5.5 V, every corner), iavg rows
-     - @F2_STATE@
+     - delay_lower met on the schematic (94 ns to 108 ns) but missed on the extracted core (up to 204.6 ns), listed open
    * - F3
      - Every .dc point of the IP, and the operating point of the reference
        alone, needs gmin stepping.
@@ -168,7 +168,7 @@ The findings and their coverage are listed in the table below.
        self-biased loop, not from the start-up branch or the cascode lines
        (design note 20). The sweeps stay coarse and fine.
      - run time and log of the delay bench's .dc sweeps
-     - @F3_STATE@
+     - open, stepping stays (design notes 20 and 34)
    * - F4
      - The delay bench's 8 us window ends before the lower trip at -40 C and
        4.5 V, and the loop bench's fixed 120 us stop ends before six cycles on
@@ -177,14 +177,14 @@ The findings and their coverage are listed in the table below.
      - The delay transient runs 12 us, and the loop bench stops on its cycle
        counter within a 400 us ceiling.
      - delay and loop benches at ss_cold, VIN 4.5 V, and the crossing runs
-     - @F4_STATE@
+     - met: the delay bench holds the lower trip at ss_cold and 4.5 V, and the loop bench ends on its counter
    * - F5
      - In a fresh clone ``make loop`` prints the average current and stops
        without matplotlib.
      - Moderate
      - The loop target installs numpy and matplotlib when they are missing.
      - ``make loop`` in a fresh clone with an empty HOME
-     - @F5_STATE@
+     - met: make loop in a fresh clone with an empty HOME wrote build/loop.png
    * - F6
      - At zero sense current the sensor loop is nearly open (15.7 dB), and a
        10 ns step of 0 V to 0.21 V at ss_cold overshoots ISNS to 301.5 mV.
@@ -207,7 +207,7 @@ The findings and their coverage are listed in the table below.
      - Note
      - None needed. With the systematic error, 3 sigma stays inside 4 %.
      - offset_sigma row, datasheet mismatch figures
-     - @F8_STATE@
+     - offset_sigma 1.52 mV over 30 samples on the extracted core; the datasheet is not written yet
    * - C1
      - A weak-inversion multiplier pair cannot feed the bias lines, because
        the sensor's sinks would carry a few nA a square.
@@ -216,14 +216,14 @@ The findings and their coverage are listed in the table below.
        come from strong-inversion diodes on branches mirrored from it, and
        VBN's diode is the sensor's own sink.
      - startup_bias_current, offset_sigma and quiescent rows
-     - @C1_STATE@
+     - met on the extracted core (quiescent 40.9 uA, offset_sigma 1.52 mV)
    * - C2
      - A 20 um M10 is about 140 ohm at ss, 105 C, against 88 ohm with low
        passives.
      - Moderate
      - Already handled. M10 is 28 um wide, 82 ohm at ss, 105 C.
      - iavg and hysteresis rows at the re-paired ss_hot
-     - @C2_STATE@
+     - met: iavg and hysteresis met at ss_hot on the extracted core
    * - C3
      - Slow and hot with high passives gives the largest R4 (47.1 kohm), and
        ss_cold at 4.5 V has the lowest bias while the delay bench ran at 5.5 V
@@ -233,4 +233,4 @@ The findings and their coverage are listed in the table below.
        low passives at 4.5 V and 5.5 V, and the lower-trip delay row also runs
        at 4.5 V.
      - crossing runs (make crossings), delay_lower row
-     - @C3_STATE@
+     - crossings run on the schematic and on the extracted core; the lower-trip delay misses at six crossings on the extracted core, listed open

@@ -22,37 +22,38 @@ dip_led_current_sense is the hysteretic current-sense and control IP of a 5 V bu
 
 ## 2. Results
 
-Every figure below comes from the whole `signoff run signoff/dip_led_current_sense.toml` made by `.ci/run` on a clean clone on 2026-12-22, on the schematic (no block is drawn yet, so nothing is extracted). The verdict of that run was `SIGNOFF OPEN`: every row with a bench passed, and the rows whose parts are not built yet stand in `signoff/pending`. The worst value over the corners is given, with the corner where it fell.
+Every figure below comes from the whole `signoff run signoff/dip_led_current_sense.toml` made by `.ci/run` on a clean clone on 2026-12-22 (commit ecae7d8, before the open list was updated). In that configuration the sensor and the comparator are simulated from their extracted layouts (capacitance only), and every other block from its schematic. signoff's own table labels every row "on the schematic" in that run. The run ended in `SIGNOFF FAIL`, because the rows delay_lower and startup_bias_current were not yet in `signoff/pending`; both stand there now, and `.ci/run` has not been run again since. The worst value over the corners is given, with the corner where it fell, and the margin against the limit.
 
-| Row | Figure | Limit | Worst value | At | Range over corners |
+| Row | Figure | Limit | Worst value | At | Margin |
 |---|---|---|---|---|---|
-| iavg | loop.iavg_a | 0.96 to 1.04 A | 0.9937 A | ss_hot, VIN 4.5 V | 0.9937 to 0.9966 A (15 runs) |
-| iavg_typical | loop.iavg_a | 0.96 to 1.04 A | 0.9941 A | tt, VIN 5.0 V | |
-| offset_sigma | trip.vhi_mv | sigma at most 2 mV | 1.33 mV | tt, 30 samples | mean 209.39 mV |
-| hysteresis | testmode.hys_mv | 17 to 23 mV | 19.71 mV | ff_hot | 19.71 to 19.95 mV |
-| trip_match | testmode.match_mv | at most 1 mV | 0.006 mV | tt | |
-| delay | delay.td_ns | at most 200 ns | 130.6 ns | ss_hot, VIN 5.5 V | 89.6 to 130.6 ns |
-| startup_bias | startup.bias_err_pct | at most 5 % | 0.35 % | ss_cold, VIN 4.5 V | |
-| startup_drv | startup.drv_high_us | at most 50 us | 10.58 us | ss_cold, VIN 4.5 V | 9.40 to 10.58 us |
-| sensor_stability | stability.pm_deg | at least 45 deg | 51.3 deg | ff_cold | 51.3 to 59.5 deg |
-| quiescent | iq.iq_ua | at most 80 uA | 49.6 uA | tt | |
-| quiescent_stretch | iq.iq_ua | at most 40 uA (stretch) | 49.6 uA, missed | tt | |
-| supply_loss_stop (project) | supply.drv_stop_us | at most 1 us | 0.45 us | ss_cold | 0.21 to 0.45 us |
+| iavg | loop.iavg_a | 0.96 to 1.04 A | 0.9930 A | ff_cold, VIN 5.5 V | 33 mA (range 0.9930 to 0.9946 A, 15 runs) |
+| iavg_typical | loop.iavg_a | 0.96 to 1.04 A | 0.9940 A | tt, VIN 5.0 V | 34 mA |
+| offset_sigma | trip.vhi_mv | sigma at most 2 mV | 1.52 mV | tt, 30 samples | 0.48 mV |
+| hysteresis | testmode.hys_mv | 17 to 23 mV | 19.02 mV | ff_cold | 2.02 mV |
+| trip_match | testmode.match_mv | at most 1 mV | 0.002 mV | tt | 1.0 mV |
+| delay | delay.td_ns | at most 200 ns | 146.0 ns | ss_hot, VIN 5.5 V | 54 ns |
+| startup_bias | startup.bias_err_pct | at most 5 % | 0.16 % | ss_cold, VIN 4.5 V | 4.8 % |
+| startup_drv | startup.drv_high_us | at most 50 us | 8.06 us | ss_cold, VIN 4.5 V | 42 us |
+| sensor_stability | stability.pm_deg | at least 45 deg | 52.0 deg | ff_hot | 7 deg |
+| quiescent | iq.iq_ua | at most 80 uA | 40.9 uA | tt | 39 uA |
+| quiescent_stretch | iq.iq_ua | at most 40 uA (stretch) | 40.9 uA, missed | tt | open |
+| supply_loss_stop (project) | supply.drv_stop_us | at most 1 us | 0.48 us | ff_cold | 0.52 us |
 | supply_absent_pulses (project) | supply.drv_pulses | 0 | 0 | every corner | |
-| startup_bias_current (project) | startup.bias_ua | 5 to 20 uA | 19.30 uA | ff_hot | 7.42 to 19.30 uA |
-| model_agreement, model_error_stretch | model benches | | not built | | |
-| logic_bench, logic_reset | logic bench | | not built | | |
-| flow_setup_slack, flow_hold_slack, flow_route_violations | flow script | | not built | | |
+| delay_lower (project) | delay.td_low_ns | at most 150 ns | 204.6 ns, missed | ss_hot, VIN 4.5 V | open (94 to 108 ns on the schematic) |
+| startup_bias_current (project) | startup.bias_ua | 5 to 20 uA | no figure at ff_cold, 5.5 V | solver stall | open |
+| model_agreement, model_error_stretch, logic_bench, logic_reset, flow rows | | | not built | | open |
 
-In the same run the loop switched at 110 kHz to 217 kHz, with peaks of 1.048 A to 1.052 A and valleys of 0.937 A to 0.941 A. The valley lies about 12 mA below 0.95 A because of the lower-trip delay (122 ns to 145 ns on the delay bench) on the 13 to 15 mV/us fall, which is why the average sits near 0.994 A. The lower-trip delay td_low_ns is printed by the delay bench and has no row.
+The analog configuration `signoff/dip_led_current_sense_core.toml` (DRC, LVS, extraction, one row on each drawn cell and the planted layout fault) was not reached in that CI run, because make stopped at the first configuration's failure. Run alone on the same layout script, it ended in `SIGNOFF PASS`. The crossings outside CI are in `doc/crossings_schematic.rst` (after the repairs, on the schematic) and `doc/crossings.rst` (on the extracted core).
 
-The figure below shows the inductor current and DRV at tt and VIN 5.0 V, from `make loop` (the loop bench through `signoff sim`, on the schematic).
+The figure below shows the inductor current and DRV at tt and VIN 5.0 V, from `make loop`.
 
 ![Inductor current and DRV at tt, VIN 5.0 V](doc/plots/loop_tt_5v0.png)
 
-Each bench was timed alone at tt with `signoff sim` on this machine, against its CPU target: loop 32 s a run (120 s), trip 15 s (20 s), testmode 17 s (60 s), delay 61 s (90 s), startup 16 s a run (60 s), stability 3 s (10 s), iq 8 s (20 s) and supply 20 s (60 s).
+The drawn core (sensor_front, sensor_output and hysteretic_comparator) is shown below.
 
-The last whole `.ci/run` on a clean clone took 316 s of wall time on 8 cores, of which 304 s were the sign-off run (the aim is 30 minutes).
+![Layout of the core](doc/plots/core_layout.png)
+
+The last whole `.ci/run` took about 50 minutes of wall time on 8 cores while the crossing runs shared the machine, against the aim of 30 minutes. It has not been timed alone.
 
 ## 3. Commands
 
@@ -64,11 +65,11 @@ The tests are the project's pytest suite, the whole `signoff run` on every confi
 
     make check
 
-While designing, one bench at one corner is run by `make sim BENCH=delay CORNER=ss_cold`.
+While designing, one bench at one corner is run by `make sim BENCH=delay CORNER=ss_cold`. The layout is drawn by `make layout`, and `make crossings` runs the short benches at the crossings outside CI and writes `doc/crossings.rst`.
 
 ## 4. Tools
 
-The sign-off command `signoff` is required. It judges every bench against the specification's limits, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`, which CI prints. The simulations need ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 (the controller runs as its RTL through d_cosim), the SKY130 PDK under `PDK_ROOT`, GNU make, and Python 3.11 with numpy and pytest (matplotlib for the plot of `make loop`).
+The sign-off command `signoff` is required. It judges every bench against the specification's limits, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`, which CI prints. The simulations need ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 (the controller runs as its RTL through d_cosim), the SKY130 PDK under `PDK_ROOT`, Magic, Netgen and KLayout for the layout, GNU make, and Python 3.11 with numpy and pytest (matplotlib for the plot of `make loop`).
 
 ## 5. Repository
 
@@ -76,6 +77,7 @@ The sign-off command `signoff` is required. It judges every bench against the sp
 |---|---|
 | `spice/` | one subcircuit a file, and the analog top `led_current_sense` |
 | `rtl/` | the test controller |
+| `layout/` | the Magic script of the drawn core |
 | `benches/` | the sign-off decks, the board parts and the controller's cosimulation |
 | `dip_led_current_sense/` | waveform measurements, the test-code generator and the plot |
 | `signoff/` | the sign-off configuration, the locked limits and the open list |
