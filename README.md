@@ -53,7 +53,7 @@ The drawn core (sensor_front, sensor_output and hysteretic_comparator) is shown 
 
 ![Layout of the core](doc/plots/core_layout.png)
 
-The last whole `.ci/run` took about 50 minutes of wall time on 8 cores while the crossing runs shared the machine, against the aim of 30 minutes. It has not been timed alone.
+The last whole `.ci/run` took about 25 minutes of wall time on 8 cores while the crossing runs shared the machine, against the aim of 30 minutes, and it stopped after the first configuration. It has not been timed alone.
 
 ## 3. Commands
 
