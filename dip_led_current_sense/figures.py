@@ -8,8 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import (MeasurementError, MissingFigure, edges, first_steady_high, format_figures, logic_edges, loop_figures,
-                      read_wrdata, trip_figures)
+from .measure import (MeasurementError, MissingFigure, edges, first_steady_high, format_figures, logic_edges,
+                      loop_figures, read_wrdata, trip_figures)
 
 # Instants and levels of the benches, as their decks drive them
 TRIP_RAMP_S = 5e-6
