@@ -366,3 +366,46 @@ spines now take an explicit order that keeps each fast node beside static nets
 or nets that move the same way, which leaves every such opposite-moving pair
 under 1 fF, and the same bench gives one DRV edge at each trip (209.26 mV and
 189.81 mV).
+
+37. Lower-trip delay on the drawn core
+======================================
+
+With the core drawn, the delay bench at ss_hot and VIN 4.5 V gave td_low_ns =
+204.6 ns on the extracted comparator against 108.8 ns on the schematic. The
+extracted wiring put 75.5 fF on gain_out, 57.1 fF on gain_inv and 70.7 fF on
+trip_ref: every net of the output chain ran on long tracks out to the spines
+beyond the rows. To find where the time went, each internal node's value at
+the static lower trip (from the bench's .dc sweep) was compared with the time
+at which the transient reached it. After the sense crossing the extracted core
+took 29 ns to ISNS, 26 ns more through the preamplifier, 27 ns through stage
+2, 34 ns through the gain stage, 30 ns through the first inverter and 7.5 ns
+to DRV. The replica, three units in series on each side (about 390 kohm),
+let the shunt current pull trip_ref 0.5 V off the inverter's threshold, so
+the gain node swung 1.8 V between trips.
+
+Attempt 1, on a copy of the extracted netlist at ss_hot and 4.5 V: the
+gain-stage tail at 3 uA instead of 1.4 uA gave 184.1 ns; the shunt cut to
+three segments gave 203.8 ns; the tail at 3 uA with two or three inverter
+units gave 173.7 ns and 172.5 ns; with the replica three times stronger as
+well, 144.9 ns.
+
+Attempt 2, drawn: a single replica unit on each side, the tail at 3 uA, two
+inverter units in parallel, and local spines for gain_inv, trip_ref, gain_out
+and comp_b between the two gain rows. The wiring fell to 53.5 fF on gain_out,
+31.9 fF on gain_inv and 39.3 fF on trip_ref, and td_low_ns was 152.7 ns, still
+over 150 ns.
+
+Attempt 3, drawn: stage 2 at 12 uA with one triode shunt device instead of
+two in series (the same gain with half the output resistance), the gain-stage
+tail kept at 3 uA by half the mirror density, and dec_out on a local spine
+too. td_low_ns was 135.0 ns. The gain_inv spine stood beside the trip_ref
+spine at a 1 um pitch with 4.7 fF between two nets that move opposite ways at
+a trip (note 36), so it now stands 3 um off (2.0 fF), and td_low_ns at ss_hot
+and 4.5 V is 131.8 ns. Single runs of the same bench on the extracted core
+gave 142.9 ns at ss_cold and 4.5 V and 128.4 ns at ff_cold and 5.5 V. The
+quiescent current at tt rose from 40.9 uA to 51.8 uA (limit 80 uA), so the
+stretch goal of 40 uA is missed by more.
+
+A copy of a sign-off run deck used for probing must keep the lines after
+.endc: the corner's supply is set there, after the bench's own .param line,
+and a copy cut at .endc ran at the bench's default of 5.5 V.

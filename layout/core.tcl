@@ -635,18 +635,17 @@ set bottom [device_row xf $c_x [expr {$bottom - 3.0}] {
 # ------------------------------------------------------------
 # These two rows follow the schematic's stage 2, gain stage and output
 # chain. A device is {name type w l fingers {gate strips...}}, placed
-# left to right. The replica units sit on either side of xp4 and xn4,
-# which they must match.
+# left to right. The replica unit sits between the two units of the
+# first inverter, which it must match.
 set gain_pmos {
     {n VIN {
-        {xp2t  pfet_g5v0d10v5 6     10  1 {VBP       VIN       tail2_c}}
-        {xp2c  pfet_g5v0d10v5 6      2  1 {VBPC      tail2_c   tail2}}
+        {xp2t  pfet_g5v0d10v5 12    10  1 {VBP       VIN       tail2_c}}
+        {xp2c  pfet_g5v0d10v5 12     2  1 {VBPC      tail2_c   tail2}}
         {xp3m  pfet_g5v0d10v5 2      4  1 {gain_mir  VIN       gain_mir}}
         {xp3o  pfet_g5v0d10v5 2      4  1 {gain_mir  VIN       gain_out}}
-        {xp3r1 pfet_g5v0d10v5 0.42   4  1 {trip_ref  VIN       rep_p1}}
-        {xp3r2 pfet_g5v0d10v5 0.42   4  1 {trip_ref  rep_p1    rep_p2}}
         {xp4   pfet_g5v0d10v5 0.42   4  1 {gain_out  VIN       gain_inv}}
-        {xp3r3 pfet_g5v0d10v5 0.42   4  1 {trip_ref  rep_p2    trip_ref}}
+        {xp3r  pfet_g5v0d10v5 0.42   4  1 {trip_ref  VIN       trip_ref}}
+        {xp4s  pfet_g5v0d10v5 0.42   4  1 {gain_out  VIN       gain_inv}}
         {xp4a  pfet_g5v0d10v5 0.42 0.5  1 {gain_inv  VIN       schmitt_p}}
         {xp4b  pfet_g5v0d10v5 0.42 0.5  1 {gain_inv  schmitt_p comp_b}}
         {xp4f  pfet_g5v0d10v5 0.42   3  1 {comp_b    schmitt_p GND}}
@@ -661,15 +660,13 @@ set gain_nmos {
     {p GND {
         {xn2r  nfet_g5v0d10v5 4      4  1 {dec_mirror GND        dec_mirror}}
         {xn2s  nfet_g5v0d10v5 4      4  1 {dec_mirror GND        dec_out}}
-        {xn2d1 nfet_g5v0d10v5 0.5   20  1 {VIN        dec_out    dec_shunt1}}
-        {xn2d2 nfet_g5v0d10v5 0.5   20  1 {VIN        dec_shunt1 dec_mirror}}
+        {xn2d1 nfet_g5v0d10v5 0.5   20  1 {VIN        dec_out    dec_mirror}}
         {xn3t  nfet_g5v0d10v5 2      4  1 {dec_mirror GND        gain_tail}}
         {xn3   nfet_g5v0d10v5 8      2  1 {dec_out    gain_mir   gain_tail}}
         {xn3o  nfet_g5v0d10v5 8      2  1 {dec_mirror gain_tail  gain_out}}
-        {xn3r1 nfet_g5v0d10v5 0.42   4  1 {trip_ref   GND        rep_n1}}
-        {xn3r2 nfet_g5v0d10v5 0.42   4  1 {trip_ref   rep_n1     rep_n2}}
         {xn4   nfet_g5v0d10v5 0.42   4  1 {gain_out   GND        gain_inv}}
-        {xn3r3 nfet_g5v0d10v5 0.42   4  1 {trip_ref   rep_n2     trip_ref}}
+        {xn3r  nfet_g5v0d10v5 0.42   4  1 {trip_ref   GND        trip_ref}}
+        {xn4s  nfet_g5v0d10v5 0.42   4  1 {gain_out   GND        gain_inv}}
         {xn4a  nfet_g5v0d10v5 0.42 0.5  1 {gain_inv   GND        schmitt_n}}
         {xn4b  nfet_g5v0d10v5 0.42 0.5  1 {gain_inv   schmitt_n  comp_b}}
         {xn4f  nfet_g5v0d10v5 0.42   3  1 {comp_b     schmitt_n  VIN}}
@@ -684,10 +681,10 @@ set gain_nmos {
 # in the trip bench while comp_b ran beside gain_inv.
 set pmos_gates  {pre_ref comp_b VBP gain_out trip_ref VBPC gain_inv gain_mir pre_sense}
 set pmos_strips {gain_mir dec_mirror gain_inv COMP VIN gain_out tail2_c trip_ref
-                 rep_p1 rep_p2 tail2 schmitt_p comp_b GND dec_out}
+                 tail2 schmitt_p comp_b GND dec_out}
 set nmos_gates  {comp_b VIN dec_out gain_out trip_ref dec_mirror gain_inv}
 set nmos_strips {gain_mir dec_mirror gain_inv COMP GND gain_out gain_tail trip_ref
-                 rep_n1 rep_n2 dec_shunt1 schmitt_n comp_b VIN dec_out}
+                 schmitt_n comp_b VIN dec_out}
 set bottom [device_row xg $c_x [expr {$bottom - 3.0}] $gain_pmos $pmos_gates $pmos_strips]
 set bottom [device_row xh $c_x [expr {$bottom - 4.0}] $gain_nmos $nmos_gates $nmos_strips]
 
@@ -697,7 +694,9 @@ set bottom [device_row xh $c_x [expr {$bottom - 4.0}] $gain_nmos $nmos_gates $nm
 # to a spine would cross the rows' tracks. The joins stay local.
 set rg_top    [track_y xg_g_trip_ref]
 set rg_bottom [track_y xh_s_gain_out]
-resistors xrg 5 0.35 50 [expr {$c_x - 9.0}] [expr {($rg_top + $rg_bottom) / 2.0}] 0 0p35
+# The row is raised 0.4 um from the middle of its two end tracks so that
+# its lower join clears the GND track below it.
+resistors xrg 5 0.35 50 [expr {$c_x - 9.0}] [expr {($rg_top + $rg_bottom) / 2.0 + 0.4}] 0 0p35
 set rg_join_top    [expr {[dict get $devices xrg ring_top] + 1.2}]
 set rg_join_bottom [expr {[dict get $devices xrg ring_bottom] - 1.2}]
 foreach y [list $rg_join_top $rg_join_bottom] {
@@ -731,6 +730,23 @@ set bottom [device_row xl $c_x [expr {$bottom - 3.0}] {
         {xm10d nfet_g5v0d10v5 14   0.5  1 {hys_b      MID       MID}}
     }}
 }]
+
+# Local spines of the output chain
+# The first inverter, the replica and the Schmitt stage sit at the right
+# end of the p row and the middle of the n row, so their nets join on
+# spines between the two, not on the spines beyond the rows. The long
+# tracks out to those spines put 57 fF on gain_inv and 75 fF on gain_out
+# and made td_low miss on the drawn core. dec_out joins there too, since
+# the gain stage's input sits beside the chain. gain_out runs between
+# trip_ref, dec_out and comp_b, which move the same way at a trip, and
+# gain_inv, which moves the other way, stands 3 um off (4.7 fF to trip_ref
+# at a 1 um pitch, 2.0 fF here, most of it where tracks cross).
+set chain_x [expr {([dict get $devices xp5 gx2] + [dict get $devices xn4 gx1]) / 2.0}]
+spine gain_inv [expr {$chain_x - 3.5}]
+spine trip_ref [expr {$chain_x - 0.5}]
+spine gain_out [expr {$chain_x + 0.5}]
+spine dec_out  [expr {$chain_x + 1.5}]
+spine comp_b   [expr {$chain_x + 2.5}]
 
 # Spines
 # The ports come first. The inner spines keep the gain node and the

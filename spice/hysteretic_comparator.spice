@@ -58,8 +58,8 @@ xn1r  pre_ref   pre_ref   GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=10 ad=1.16 
 * ------------------------------------------------------------
 * Stage 2: mirror-loaded decision stage
 * ------------------------------------------------------------
-xp2t  tail2_c VBP  VIN     VIN sky130_fd_pr__pfet_g5v0d10v5 w=6 l=10 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 6 uA tail
-xp2c  tail2   VBPC tail2_c VIN sky130_fd_pr__pfet_g5v0d10v5 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xp2t  tail2_c VBP  VIN     VIN sky130_fd_pr__pfet_g5v0d10v5 w=12 l=10 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 12 uA tail, twice the gm of 6 uA for the halved shunt
+xp2c  tail2   VBPC tail2_c VIN sky130_fd_pr__pfet_g5v0d10v5 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * The pair's well is tied to its source to keep the tail in saturation at 4.5 V.
 xp2s  dec_out    pre_sense tail2 tail2 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -70,18 +70,19 @@ xn2s  dec_out    dec_mirror GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16
 
 * Triode shunt across the mirror holds the stage gain near 5. A lossless
 * output node would sit at a rail between trips and integrate the slow
-* ramp, which adds hundreds of ns of delay.
-xn2d1 dec_out    VIN dec_shunt1 GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xn2d2 dec_shunt1 VIN dec_mirror GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* ramp, which adds hundreds of ns of delay. Two 0.5/20 devices in series
+* at 6 uA gave dec_out a pole near 80 ns at ss_hot on the drawn core; one
+* device at 12 uA keeps the gain with half the resistance.
+xn2d1 dec_out    VIN dec_mirror GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ about 300 kohm
 
 * ------------------------------------------------------------
 * Gain stage: current-limited transconductor into the threshold
 * ------------------------------------------------------------
 * The tail is gated by the stage-2 mirror diode and copies it at half
-* its density (about 1.4 uA), so it needs no bias line of its own. The
+* its density (about 3 uA), so it needs no bias line of its own. The
 * output can only source or sink the tail current, so neither state can
 * pull the gain node to a rail.
-xn3t  gain_tail dec_mirror GND       GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ half the mirror density
+xn3t  gain_tail dec_mirror GND       GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ half the mirror density; 1.4 uA left td_low over 150 ns on the drawn core
 xn3   gain_mir  dec_out    gain_tail GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ wide, keeps the tail saturated
 xn3o  gain_out  dec_mirror gain_tail GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xp3m  gain_mir  gain_mir   VIN       VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -97,16 +98,14 @@ xrg_3 gain_r2  gain_r3  GND sky130_fd_pr__res_high_po w=0.35 l=50
 xrg_4 gain_r3  gain_r4  GND sky130_fd_pr__res_high_po w=0.35 l=50
 xrg_5 gain_r4  trip_ref GND sky130_fd_pr__res_high_po w=0.35 l=50
 
-* The replica is built from the first inverter's own unit device,
-* three in series on each side. A wider replica device sat 0.1 V below
-* the inverter's threshold at ss_cold and 5.5 V (narrow-width effect),
-* which moved both trips up by 2 mV.
-xp3r1 rep_p1   trip_ref VIN    VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xp3r2 rep_p2   trip_ref rep_p1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xp3r3 trip_ref trip_ref rep_p2 VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xn3r3 trip_ref trip_ref rep_n2 GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xn3r2 rep_n2   trip_ref rep_n1 GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xn3r1 rep_n1   trip_ref GND    GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* The replica is one unit of the first inverter on each side, diode
+* connected. A wider replica device sat 0.1 V below the inverter's
+* threshold at ss_cold and 5.5 V (narrow-width effect), which moved both
+* trips up by 2 mV. Three units in series held the threshold too, but
+* their 390 kohm let the shunt current pull trip_ref 0.5 V off it, so
+* the gain node had to swing further and td_low missed on the drawn core.
+xp3r  trip_ref trip_ref VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ inverter unit
+xn3r  trip_ref trip_ref GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ inverter unit
 
 * ------------------------------------------------------------
 * Output inverters
@@ -117,8 +116,12 @@ xn3r1 rep_n1   trip_ref GND    GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.
 * input. On a slow ramp the chain sits near mid-rail for about 150 ns,
 * and without it the DRV edge and the M10 kick flipped the chain back
 * (double DRV edge in the testmode bench at ff_cold).
+* Two replica units in parallel on each side: same threshold as the
+* replica, twice the current into gain_inv's wiring.
 xp4   gain_inv  gain_out VIN       VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ replica unit
+xp4s  gain_inv  gain_out VIN       VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ replica unit
 xn4   gain_inv  gain_out GND       GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn4s  gain_inv  gain_out GND       GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 xp4a  schmitt_p gain_inv VIN       VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xp4b  comp_b    gain_inv schmitt_p VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
