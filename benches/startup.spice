@@ -60,9 +60,11 @@ set bias_final = "$&bias_final"
 let bias_ua = $bias_final*1e6
 print bias_ua
 
-* The step is held to 10 ns. With free steps the solver stalled at the
-* switch driver's output stage 53 us into the run at ff_cold and 5.5 V.
-tran 20n 60u 0 10n
+* The step is held to 2 ns. With free steps the solver stalled at the
+* switch driver's output stage 53 us into the run at ff_cold and 5.5 V,
+* and with 10 ns and 5 ns steps it stalled 43.8 us and 53.4 us into the
+* run at ff, -40 C and 5.5 V with low passives.
+tran 20n 60u 0 2n
 let bias_error = abs(i(vmonitor)/$bias_final - 1)
 meas tran bias_at_50 find i(vmonitor) at=50u
 let bias_err_pct = abs(bias_at_50/$bias_final - 1)*100

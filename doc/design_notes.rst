@@ -409,3 +409,13 @@ stretch goal of 40 uA is missed by more.
 A copy of a sign-off run deck used for probing must keep the lines after
 .endc: the corner's supply is set there, after the bench's own .param line,
 and a copy cut at .endc ran at the bench's default of 5.5 V.
+
+38. Start-up bench step at ff, -40 C, low passives
+==================================================
+
+In the crossing run on the extracted core after note 37, the start-up run at
+ff, -40 C and VIN 5.5 V with low passives stopped with a time step too small
+43.8 us into the run, so startup_bias_current had no figure there. With the
+step held to 5 ns the stall moved to 53.4 us; with 2 ns the run finished in
+61 s and gave 9.64 uA. The start-up bench holds its step to 2 ns, as the delay
+bench does (note 35).
