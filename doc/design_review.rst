@@ -148,7 +148,9 @@ The findings and their coverage are listed in the table below.
        high passives.
      - project row startup_bias_current (5 uA to 20 uA) at every corner, every
        row at the re-paired corners, the crossing runs
-     - startup_bias_current met at four corners on the extracted core (7.2 uA to 15.6 uA), ff_cold at 5.5 V stopped by a solver stall and listed open; met at every crossing on the schematic
+     - met: startup_bias_current 7.33 uA to 15.65 uA at every corner on the
+       extracted core (.ci/run at commit b80418a) and 8.21 uA to 14.22 uA at
+       every crossing on the extracted core (make crossings at commit f01d796)
    * - F2
      - At the lower trip the comparator's gain node rests 1.97 V below its
        threshold replica, so td_low_ns reaches 157.5 ns at ff with high
@@ -156,10 +158,16 @@ The findings and their coverage are listed in the table below.
      - Serious
      - The gain stage is a current-limited differential stage tied to the
        threshold replica through a poly shunt, so neither state can pull the
-       gain node to a rail. A small Schmitt stage follows it.
+       gain node to a rail. A small Schmitt stage follows it. On the drawn
+       core the replica is one inverter unit a side, the first inverter two
+       units, stage 2 runs at 12 uA with one triode shunt device, and the
+       output chain joins on local spines (design note 37).
      - project row delay_lower (td_low_ns at most 150 ns, VIN 4.5 V and
        5.5 V, every corner), iavg rows
-     - delay_lower met on the schematic (94 ns to 108 ns) but missed on the extracted core (up to 204.6 ns), listed open
+     - met at every corner of the lock on the extracted core, 119.1 ns to
+       139.1 ns (.ci/run at commit b80418a); missed at the crossing ss, 105 C
+       with high passives (163.5 ns, make crossings at commit f01d796), listed
+       open
    * - F3
      - Every .dc point of the IP, and the operating point of the reference
        alone, needs gmin stepping.

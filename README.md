@@ -43,7 +43,7 @@ Every figure below comes from the whole `signoff run signoff/dip_led_current_sen
 | startup_bias_current (project) | startup.bias_ua | 5 to 20 uA | 7.33 uA | ff_cold | 2.3 uA (range 7.33 to 15.65 uA) | extracted core |
 | model_agreement, model_error_stretch, logic_bench, logic_reset, flow rows | | | not built | | open | |
 
-The analog configuration `signoff/dip_led_current_sense_core.toml` (DRC, LVS, extraction, one row on each drawn cell and the planted layout fault) ended in `SIGNOFF PASS` in the same CI run. The planted start-up fault was caught by the models configuration in that run. The crossings outside CI are in `doc/crossings_schematic.rst` (after the repairs, on the schematic) and `doc/crossings.rst` (on the extracted core).
+The analog configuration `signoff/dip_led_current_sense_core.toml` (DRC, LVS, extraction, one row on each drawn cell and the planted layout fault) ended in `SIGNOFF PASS` in the same CI run. The planted start-up fault was caught by the models configuration in that run. The crossings outside CI are in `doc/crossings_schematic.rst` (after the repairs, on the schematic) and `doc/crossings.rst` (on the extracted core, `make crossings` at commit f01d796, 12 minutes on 8 cores). Every row holds at every crossing on the extracted core except delay_lower at ss, 105 C with high passives (163.5 ns), which stands in `signoff/pending`.
 
 The figure below shows the inductor current and DRV at tt and VIN 5.0 V, from `make loop`.
 
