@@ -149,7 +149,7 @@ The findings and their coverage are listed in the table below.
      - project row startup_bias_current (5 uA to 20 uA) at every corner, every
        row at the re-paired corners, the crossing runs
      - met: startup_bias_current 7.33 uA to 15.65 uA at every corner on the
-       extracted core (.ci/run at commit b80418a) and 8.21 uA to 14.22 uA at
+       extracted core (.ci/run at commit 5dd10c3) and 8.21 uA to 14.22 uA at
        every crossing on the extracted core (make crossings at commit f01d796)
    * - F2
      - At the lower trip the comparator's gain node rests 1.97 V below its
@@ -165,7 +165,7 @@ The findings and their coverage are listed in the table below.
      - project row delay_lower (td_low_ns at most 150 ns, VIN 4.5 V and
        5.5 V, every corner), iavg rows
      - met at every corner of the lock on the extracted core, 119.1 ns to
-       139.1 ns (.ci/run at commit b80418a); missed at the crossing ss, 105 C
+       139.1 ns (.ci/run at commit 5dd10c3); missed at the crossing ss, 105 C
        with high passives (163.5 ns, make crossings at commit f01d796), listed
        open
    * - F3

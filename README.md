@@ -22,7 +22,7 @@ dip_led_current_sense is the hysteretic current-sense and control IP of a 5 V bu
 
 ## 2. Results
 
-Every figure below comes from the whole `signoff run signoff/dip_led_current_sense.toml` made by `.ci/run` on a clean clone on 2026-12-22 (commit b80418a), which ended in `SIGNOFF OPEN`. In that configuration the sensor and the comparator are simulated from their extracted layouts (capacitance only), and every other block from its schematic; the column Source says so for each row. signoff's own table labels every row "on the schematic" in that run. The worst value over the corners is given, with the corner where it fell, and the margin against the limit.
+Every figure below comes from the whole `signoff run signoff/dip_led_current_sense.toml` made by `.ci/run` on a clean clone on 2026-12-22 (commit 5dd10c3), which ended in `SIGNOFF OPEN`. In that configuration the sensor and the comparator are simulated from their extracted layouts (capacitance only), and every other block from its schematic; the column Source says so for each row. signoff's own table labels every row "on the schematic" in that run. The worst value over the corners is given, with the corner where it fell, and the margin against the limit.
 
 | Row | Figure | Limit | Worst value | At | Margin | Source |
 |---|---|---|---|---|---|---|
@@ -33,7 +33,7 @@ Every figure below comes from the whole `signoff run signoff/dip_led_current_sen
 | trip_match | testmode.match_mv | at most 1 mV | 0.002 mV | tt | 1.0 mV | extracted core |
 | delay | delay.td_ns | at most 200 ns | 117.6 ns | ss_hot, VIN 5.5 V | 82 ns | extracted core |
 | startup_bias | startup.bias_err_pct | at most 5 % | 0.16 % | ss_cold, VIN 4.5 V | 4.8 % | extracted core |
-| startup_drv | startup.drv_high_us | at most 50 us | 8.09 us | ss_cold, VIN 4.5 V | 42 us | extracted core |
+| startup_drv | startup.drv_high_us | at most 50 us | 8.08 us | ss_cold, VIN 4.5 V | 42 us | extracted core |
 | sensor_stability | stability.pm_deg | at least 45 deg | 51.9 deg | ff_hot | 6.9 deg | extracted core |
 | quiescent | iq.iq_ua | at most 80 uA | 51.8 uA | tt | 28 uA | extracted core |
 | quiescent_stretch | iq.iq_ua | at most 40 uA (stretch) | 51.8 uA, missed | tt | open | extracted core |
@@ -53,7 +53,7 @@ The drawn core (sensor_front, sensor_output and hysteretic_comparator) is shown 
 
 ![Layout of the core](doc/plots/core_layout.png)
 
-The whole `.ci/run` of that clean clone took 270 s of wall time on 8 cores with nothing else running, against the aim of 30 minutes.
+The whole `.ci/run` of that clean clone took 330 s of wall time on 8 cores with nothing else running, against the aim of 30 minutes.
 
 ## 3. Commands
 
