@@ -379,9 +379,10 @@ the static lower trip (from the bench's .dc sweep) was compared with the time
 at which the transient reached it. After the sense crossing the extracted core
 took 29 ns to ISNS, 26 ns more through the preamplifier, 27 ns through stage
 2, 34 ns through the gain stage, 30 ns through the first inverter and 7.5 ns
-to DRV. The replica, three units in series on each side (about 390 kohm),
-let the shunt current pull trip_ref 0.5 V off the inverter's threshold, so
-the gain node swung 1.8 V between trips.
+to DRV. The replica, three units in series on each side (about 390 kohm, from
+trip_ref's 1.1 V swing against the gain node's 1.8 V), let the shunt current
+pull trip_ref 0.5 V off the inverter's threshold, so the gain node swung
+1.8 V between trips.
 
 Attempt 1, on a copy of the extracted netlist at ss_hot and 4.5 V: the
 gain-stage tail at 3 uA instead of 1.4 uA gave 184.1 ns; the shunt cut to
@@ -396,15 +397,17 @@ and comp_b between the two gain rows. The wiring fell to 53.5 fF on gain_out,
 over 150 ns.
 
 Attempt 3, drawn: stage 2 at 12 uA with one triode shunt device instead of
-two in series (the same gain with half the output resistance), the gain-stage
-tail kept at 3 uA by half the mirror density, and dec_out on a local spine
-too. td_low_ns was 135.0 ns. The gain_inv spine stood beside the trip_ref
-spine at a 1 um pitch with 4.7 fF between two nets that move opposite ways at
-a trip (note 36), so it now stands 3 um off (2.0 fF), and td_low_ns at ss_hot
-and 4.5 V is 131.8 ns. Single runs of the same bench on the extracted core
-gave 142.9 ns at ss_cold and 4.5 V and 128.4 ns at ff_cold and 5.5 V. The
-quiescent current at tt rose from 40.9 uA to 51.8 uA (limit 80 uA), so the
-stretch goal of 40 uA is missed by more.
+two in series (half the output resistance, and twice the current for the
+pair's gm), the gain-stage tail kept at 3 uA by half the mirror density, and
+dec_out on a local spine too. td_low_ns was 135.0 ns. The gain_inv spine
+stood beside the trip_ref spine at a 1 um pitch with 4.7 fF between two nets
+that move opposite ways at a trip (note 36), so it now stands 3 um off
+(2.0 fF), and td_low_ns at ss_hot and 4.5 V is 131.8 ns. In the clean-clone
+CI run at commit 5dd10c3 the row delay_lower gave 119.1 ns to 139.1 ns over
+the corners of the lock, worst at ss_cold and 4.5 V, and the crossing run at
+commit f01d796 gave 163.5 ns at ss, 105 C with high passives, which stays
+open. The quiescent current at tt rose from 40.9 uA to 51.8 uA (limit
+80 uA), so the stretch goal of 40 uA is missed by more.
 
 A copy of a sign-off run deck used for probing must keep the lines after
 .endc: the corner's supply is set there, after the bench's own .param line,

@@ -58,7 +58,7 @@ xn1r  pre_ref   pre_ref   GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=10 ad=1.16 
 * ------------------------------------------------------------
 * Stage 2: mirror-loaded decision stage
 * ------------------------------------------------------------
-xp2t  tail2_c VBP  VIN     VIN sky130_fd_pr__pfet_g5v0d10v5 w=12 l=10 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 12 uA tail, twice the gm of 6 uA for the halved shunt
+xp2t  tail2_c VBP  VIN     VIN sky130_fd_pr__pfet_g5v0d10v5 w=12 l=10 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 12 uA tail, more gm for the halved shunt
 xp2c  tail2   VBPC tail2_c VIN sky130_fd_pr__pfet_g5v0d10v5 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * The pair's well is tied to its source to keep the tail in saturation at 4.5 V.
@@ -71,9 +71,10 @@ xn2s  dec_out    dec_mirror GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16
 * Triode shunt across the mirror holds the stage gain near 5. A lossless
 * output node would sit at a rail between trips and integrate the slow
 * ramp, which adds hundreds of ns of delay. Two 0.5/20 devices in series
-* at 6 uA gave dec_out a pole near 80 ns at ss_hot on the drawn core; one
-* device at 12 uA keeps the gain with half the resistance.
-xn2d1 dec_out    VIN dec_mirror GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ about 300 kohm
+* at 6 uA made stage 2 one of the slow links of the lower-trip delay on
+* the drawn core (design note 37); one device halves the resistance, and
+* the 12 uA tail raises the pair's gm.
+xn2d1 dec_out    VIN dec_mirror GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ half the old series pair
 
 * ------------------------------------------------------------
 * Gain stage: current-limited transconductor into the threshold
@@ -102,7 +103,8 @@ xrg_5 gain_r4  trip_ref GND sky130_fd_pr__res_high_po w=0.35 l=50
 * connected. A wider replica device sat 0.1 V below the inverter's
 * threshold at ss_cold and 5.5 V (narrow-width effect), which moved both
 * trips up by 2 mV. Three units in series held the threshold too, but
-* their 390 kohm let the shunt current pull trip_ref 0.5 V off it, so
+* their resistance (about 390 kohm, from trip_ref's swing against the
+* gain node's) let the shunt current pull trip_ref 0.5 V off it, so
 * the gain node had to swing further and td_low missed on the drawn core.
 xp3r  trip_ref trip_ref VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ inverter unit
 xn3r  trip_ref trip_ref GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ inverter unit
@@ -116,8 +118,8 @@ xn3r  trip_ref trip_ref GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122
 * input. On a slow ramp the chain sits near mid-rail for about 150 ns,
 * and without it the DRV edge and the M10 kick flipped the chain back
 * (double DRV edge in the testmode bench at ff_cold).
-* Two replica units in parallel on each side: same threshold as the
-* replica, twice the current into gain_inv's wiring.
+* The first inverter is two units in parallel on each side: the
+* replica's threshold, with twice the current into gain_inv's wiring.
 xp4   gain_inv  gain_out VIN       VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ replica unit
 xp4s  gain_inv  gain_out VIN       VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ replica unit
 xn4   gain_inv  gain_out GND       GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
