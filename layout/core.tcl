@@ -733,14 +733,15 @@ set bottom [device_row xl $c_x [expr {$bottom - 3.0}] {
 
 # Local spines of the output chain
 # The first inverter, the replica and the Schmitt stage sit at the right
-# end of the p row and the middle of the n row, so their nets join on
-# spines between the two, not on the spines beyond the rows. The long
-# tracks out to those spines put 57 fF on gain_inv and 75 fF on gain_out
-# and made td_low miss on the drawn core. dec_out joins there too, since
-# the gain stage's input sits beside the chain. gain_out runs between
-# trip_ref, dec_out and comp_b, which move the same way at a trip, and
-# gain_inv, which moves the other way, stands 3 um off (4.7 fF to trip_ref
-# at a 1 um pitch, 2.0 fF here, most of it where tracks cross).
+# end of the p row's VIN ring and the middle of the n row, so their nets
+# join on spines between the two, not on the spines beyond the rows. The
+# long tracks out to those spines put 57 fF on gain_inv and 75 fF on
+# gain_out and made td_low miss on the drawn core. dec_out joins there
+# too, since the gain stage's input sits beside the chain. trip_ref,
+# gain_out, dec_out and comp_b, which move the same way at a trip, stand
+# side by side, and gain_inv, which moves the other way, stands 3 um off
+# (4.7 fF to trip_ref at a 1 um pitch, 2.0 fF here, most of it where
+# tracks cross).
 set chain_x [expr {([dict get $devices xp5 gx2] + [dict get $devices xn4 gx1]) / 2.0}]
 spine gain_inv [expr {$chain_x - 3.5}]
 spine trip_ref [expr {$chain_x - 0.5}]
