@@ -13,7 +13,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 LOOP_RUN = build/signoff/dip_led_current_sense.sim.loop/spec/loop/$(CORNER)_vdd_5.0
 
-.PHONY: all rtl layout stimulus plot_tools loop sim crossings signoff test check clean
+.PHONY: all rtl logic layout stimulus plot_tools loop sim crossings signoff test check clean
 
 all: rtl
 
@@ -23,6 +23,27 @@ all: rtl
 rtl: build/test_controller.vvp
 
 build/test_controller.vvp: rtl/test_controller.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ $^
+
+# ------------------------------------------------------------
+# Controller benches
+# ------------------------------------------------------------
+LOGIC_RUNS = test_controller_tb:failures test_controller_reset_tb:unknown_outputs
+
+# A bench that stops early prints no figure line, so each run must exit 0
+# and print its figure exactly once.
+logic: build/test_controller_tb.vvp build/test_controller_reset_tb.vvp
+	@for run in $(LOGIC_RUNS); do \
+	  bench=$${run%%:*}; figure=$${run#*:}; \
+	  vvp -n build/$$bench.vvp > build/$$bench.log 2>&1; status=$$?; \
+	  cat build/$$bench.log; \
+	  test $$status -eq 0 || { echo "logic: $$bench stopped with status $$status"; exit 1; }; \
+	  test "$$(grep -Ec "^$$figure = [0-9]+\$$" build/$$bench.log)" -eq 1 || \
+	    { echo "logic: $$bench printed no single $$figure line"; exit 1; }; \
+	done
+
+build/%_tb.vvp: tests/%_tb.sv rtl/test_controller.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $^
 
