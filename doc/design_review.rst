@@ -94,8 +94,10 @@ The findings and their coverage are listed in the table below.
      - The shift register resets with the mode register, an invalid command
        clears nothing, a match is ignored in reset, and two idle TCK cycles
        follow DIM falling.
-     - controller's self-checking bench
-     - not built yet
+     - controller's self-checking bench (make logic), row logic_bench
+     - met: the cases stale bits, aborted code, DIM toggled mid-code and entry
+       after DIM falls pass against the reference model, and test mode is not
+       entered with fewer than two idle cycles, as the model predicts
    * - R9
      - The models configuration alone ran about 33 minutes with the plan's run
        times.
