@@ -22,16 +22,9 @@ resr    BULK   GND  0.005
 .ends supply_input
 
 * ------------------------------------------------------------
-* Buck power stage
+* Switch, its driver and the freewheel diode
 * ------------------------------------------------------------
-* The LED current is read as i(v.xpower.vled).
-.subckt buck_power_stage VIN CS SW DRV GND
-rsense CS_SENSE CS   0.2
-vsense VIN      CS_SENSE 0
-vled   CS       LED_A 0
-dled   LED_A    LED_K white_led
-lbuck  LED_K    DCR   56u
-rdcr   DCR      SW    0.05
+.subckt switch_stage VIN SW DRV GND
 dfree  SW       VIN   schottky_1a40v
 
 * switch, 0.08 ohm at tt, with the gate resistance of a discrete part
@@ -56,4 +49,18 @@ xn4 GATE G3   GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4000 l=0.5 nf=400
 +    ad=1160 as=1160 pd=8240 ps=8240
 xp4 GATE G3   VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10000 l=0.5 nf=1000
 +    ad=2900 as=2900 pd=20600 ps=20600
+.ends switch_stage
+
+* ------------------------------------------------------------
+* Buck power stage
+* ------------------------------------------------------------
+* The LED current is read as i(v.xpower.vled).
+.subckt buck_power_stage VIN CS SW DRV GND
+rsense CS_SENSE CS   0.2
+vsense VIN      CS_SENSE 0
+vled   CS       LED_A 0
+dled   LED_A    LED_K white_led
+lbuck  LED_K    DCR   56u
+rdcr   DCR      SW    0.05
+xstage VIN SW DRV GND switch_stage
 .ends buck_power_stage
