@@ -13,7 +13,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 LOOP_RUN = build/signoff/dip_led_current_sense.sim.loop/spec/loop/$(CORNER)_vdd_5.0
 
-.PHONY: all rtl layout stimulus plot_tools loop sim crossings signoff test check clean
+.PHONY: all rtl layout flow stimulus plot_tools loop sim crossings signoff test check clean
 
 all: rtl
 
@@ -41,6 +41,12 @@ layout:
 	@for cell in $(LAYOUT_CELLS); do \
 	  test -s build/layout/$$cell.gds || { echo "layout: $$cell.gds not written, see build/layout/core.log"; exit 1; }; \
 	done
+
+# ------------------------------------------------------------
+# Controller through the stock OpenROAD flow
+# ------------------------------------------------------------
+flow:
+	flow/run.sh
 
 # ------------------------------------------------------------
 # Generated bench stimulus

@@ -65,11 +65,11 @@ The tests are the project's pytest suite, the whole `signoff run` on every confi
 
     make check
 
-While designing, one bench at one corner is run by `make sim BENCH=delay CORNER=ss_cold`. The layout is drawn by `make layout`, and `make crossings` runs the short benches at the crossings outside CI and writes `doc/crossings.rst`.
+While designing, one bench at one corner is run by `make sim BENCH=delay CORNER=ss_cold`. The layout is drawn by `make layout`, and `make crossings` runs the short benches at the crossings outside CI and writes `doc/crossings.rst`. The test controller is taken through the stock OpenROAD flow on sky130_fd_sc_hd by `make flow`, which is also the sign-off bench `flow`. It prints the worst setup and hold slack over the slow and fast Liberty corners with a 5 % derate, and the detailed router's violations.
 
 ## 4. Tools
 
-The sign-off command `signoff` is required. It judges every bench against the specification's limits, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`, which CI prints. The simulations need ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 (the controller runs as its RTL through d_cosim), the SKY130 PDK under `PDK_ROOT`, Magic, Netgen and KLayout for the layout, GNU make, and Python 3.11 with numpy and pytest (matplotlib for the plot of `make loop`).
+The sign-off command `signoff` is required. It judges every bench against the specification's limits, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`, which CI prints. The simulations need ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 (the controller runs as its RTL through d_cosim), the SKY130 PDK under `PDK_ROOT`, Magic, Netgen and KLayout for the layout, OpenROAD-flow-scripts with OpenROAD and Yosys for the controller's flow (`FLOW_HOME`, by default `/opt/orfs/flow`), GNU make, and Python 3.11 with numpy and pytest (matplotlib for the plot of `make loop`).
 
 ## 5. Repository
 
@@ -77,6 +77,7 @@ The sign-off command `signoff` is required. It judges every bench against the sp
 |---|---|
 | `spice/` | one subcircuit a file, and the analog top `led_current_sense` |
 | `rtl/` | the test controller |
+| `flow/` | the controller's flow configuration, constraints and report script |
 | `layout/` | the Magic script of the drawn core |
 | `benches/` | the sign-off decks, the board parts and the controller's cosimulation |
 | `dip_led_current_sense/` | waveform measurements, the test-code generator and the plot |
