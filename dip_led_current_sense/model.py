@@ -18,8 +18,9 @@ and t_on from DRV to the switch node at half swing. Over a whole cycle
 with T = integral of dI/S(I) and Q = integral of I*dI/S(I) between the
 valley and the peak, which is (peak + valley)/2 when the slopes are flat.
 """
+import json
 import math
-from dataclasses import dataclass, field
+from dataclasses import asdict, dataclass, field
 
 import numpy as np
 
@@ -134,6 +135,17 @@ class Parameters:
     switch_off_ns: float
     switch_on_ns: float
     board: Board
+
+    def to_json(self):
+        return json.dumps(asdict(self), indent=1, default=float)
+
+    @classmethod
+    def from_json(cls, text):
+        data = json.loads(text)
+        tupled = lambda block: {key: tuple(value) if isinstance(value, list) else value for key, value in block.items()}
+        return cls(sensor=Sensor(**data["sensor"]), upper_delay=DelayFit(**tupled(data["upper_delay"])),
+                   lower_delay=DelayFit(**tupled(data["lower_delay"])), switch_off_ns=data["switch_off_ns"],
+                   switch_on_ns=data["switch_on_ns"], board=Board(**tupled(data["board"])))
 
 
 # ------------------------------------------------------------

@@ -57,6 +57,7 @@ def slopes_at(parameters, supply):
 def model_bench():
     folder, header, netlist, _ = environment()
     parameters, _ = characterise.characterise(folder / "blocks", header, netlist)
+    (folder / "parameters.json").write_text(parameters.to_json())
     figures = parameter_figures(parameters)
 
     errors = {}
