@@ -13,7 +13,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 LOOP_RUN = build/signoff/dip_led_current_sense.sim.loop/spec/loop/$(CORNER)_vdd_5.0
 
-.PHONY: all rtl logic layout flow stimulus plot_tools loop sim crossings signoff test check clean
+.PHONY: all rtl logic layout flow stimulus plot_tools loop sim delay_terms crossings signoff test check clean
 
 all: rtl
 
@@ -91,6 +91,12 @@ loop: rtl layout plot_tools
 
 sim: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# The tester's delay terms, from the model bench at the typical corner.
+# Rerun after any change to the circuit or the board, and commit the table.
+delay_terms: rtl layout
+	signoff sim $(CONFIG) model --corner tt --out build/delay_terms
+	cp build/delay_terms/spec/model/tt/delay_terms.toml model/delay_terms.toml
 
 # Outside CI. Each crossing runs every short bench at the VIN of its rows,
 # and the start-up bench once more at the other supply end. Four crossings

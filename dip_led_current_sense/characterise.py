@@ -33,9 +33,25 @@ class SimulationError(RuntimeError):
 # ------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------
+def inlined(path, root):
+    """A bench file with its .include $ROOT/... and @ROOT@/... lines replaced by their text.
+
+    ngspice folds $ROOT to lower case inside included files, so every
+    project file is inlined and the path made absolute.
+    """
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith(("$ROOT/", "@ROOT@/")):
+            lines += inlined(root / words[1].split("/", 1)[1], root)
+        else:
+            lines.append(line.replace("$ROOT", str(root)).replace("@ROOT@", str(root)))
+    return lines
+
+
 def write_deck(template, folder, header, netlist, fields=None):
-    text = (BENCHES / template).read_text()
-    for name, value in {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT, **(fields or {})}.items():
+    text = "\n".join(inlined(BENCHES / template, ROOT)) + "\n"
+    for name, value in {"HEADER": header, "NETLIST": netlist, **(fields or {})}.items():
         text = text.replace(f"@{name}@", str(value))
     if "@" in "".join(line for line in text.splitlines() if not line.lstrip().startswith("*")):
         raise SimulationError(f"{template}: a field was left unfilled")
@@ -201,10 +217,12 @@ def jitter_estimate(frequency, density, band_high_hz, slope_mv_us):
     density = np.asarray(density, dtype=float)
     if not np.all(np.isfinite(density)) or np.any(density < 0):
         raise MeasurementError("the noise density holds a negative or non-finite value")
-    inside = (frequency >= NOISE_LOW_HZ) & (frequency <= band_high_hz)
-    if np.count_nonzero(inside) < 2:
+    if frequency[0] > NOISE_LOW_HZ or frequency[-1] < band_high_hz:
         raise MeasurementError("the noise spectrum does not cover the band")
-    power = float(np.trapezoid(density[inside] ** 2, frequency[inside]))
+    inside = (frequency > NOISE_LOW_HZ) & (frequency < band_high_hz)
+    band = np.concatenate([[NOISE_LOW_HZ], frequency[inside], [band_high_hz]])
+    power_density = np.interp(np.log(band), np.log(frequency), density ** 2)
+    power = float(np.trapezoid(power_density, band))
     rms = math.sqrt(power)
     return rms, 1e9 * rms / (slope_mv_us * 1e3)
 
