@@ -422,3 +422,40 @@ ff, -40 C and VIN 5.5 V with low passives stopped with a time step too small
 step held to 5 ns the stall moved to 53.4 us; with 2 ns the run finished in
 61 s and gave 9.64 uA. The start-up bench holds its step to 2 ns, as the delay
 bench does (note 35).
+
+39. TESTOUT toggles twice more at a forced-state trip
+=====================================================
+
+In the first tester run at tt (VIN 5.0 V, extracted core), TESTOUT fell at
+the upper trip, rose 150 ns later and fell again 120 ns after that, and did
+the same at the lower trip. The falling COMP edge kicks REF and ISNS down
+together by about 2.5 mV through the input pair's capacitance (REF has its
+10 kohm source, ISNS the 40 kohm of R4). As the kick settles, the
+preamplifier's differential output passes back through zero while the sense
+ramp (0.5 mV/us) has moved only 0.07 mV past the trip. In normal mode the
+opening of M10 steps ISNS by 10 %, far more than the kick, so DRV has a single
+edge, as the loop and trip benches check. With M10 forced there is no
+hysteresis, and the decision stage's own must stay under 1 mV. The tester
+reads the sense drop at the first TESTOUT edge in each window, and the extra
+edges fall within 0.15 mV of the ramp after it. The datasheet states this in
+its test-mode section.
+
+40. Model of the average current
+================================
+
+The model (the Python model, fed only by block runs at the same corner)
+first took its trip delays from ramps that turned 0.4 us after each trip, and
+the first rising ramp followed the operating point instead of a lower trip.
+The measured upper-trip delay rose with the slope (114.2, 121.9 and 123.2 ns
+at 2.5, 4.5 and 7.5 mV/us at tt), the opposite of an integrating comparator.
+A first cycle that only sets the comparator's history and ramps that turn
+0.2 us after the trip, as the inductor current does in the converter, gave
+the same delays within 0.05 ns, so the rise is the circuit's own and the fit
+t = base + spread/sqrt(S) takes a negative spread for the upper trip (worst
+residual 1.5 ns over the three slopes). The static trips first came from a
+coarse sweep of 1.5 mV steps and a fine one of 60 uV over 1.8 mV. A comparator
+input pair unbalanced on purpose moved the trips by 21 mV and out of the
+coarse range, so the measure failed instead of the figure. The coarse sweep
+now spans 160 to 260 mV in 4 mV steps, followed by 0.4 mV and 40 uV steps. At
+tt and VIN 5.0 V the model gives 0.99534 A against the loop deck's 0.99538 A
+(model_vs_loop at commit 3b3163c).
