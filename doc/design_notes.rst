@@ -453,9 +453,9 @@ A first cycle that only sets the comparator's history and ramps that turn
 the same delays within 0.05 ns, so the rise is the circuit's own and the fit
 t = base + spread/sqrt(S) takes a negative spread for the upper trip (worst
 residual 1.5 ns over the three slopes). The static trips first came from a
-coarse sweep of 1.5 mV steps and a fine one of 60 uV over 1.8 mV. A comparator
-input pair unbalanced on purpose moved the trips by 21 mV and out of the
-coarse range, so the measure failed instead of the figure. The coarse sweep
+coarse sweep of 1.5 mV steps and a fine one of 60 uV over 1.8 mV. The planted
+fault that draws one first-stage load narrow moved the trips by 21 mV and out
+of the coarse range, so the measure failed instead of the figure. The coarse sweep
 now spans 160 to 260 mV in 4 mV steps, followed by 0.4 mV and 40 uV steps. At
 tt and VIN 5.0 V the model gives 0.99534 A against the loop deck's 0.99538 A
 (model_vs_loop at commit 3b3163c).
