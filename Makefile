@@ -13,7 +13,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 LOOP_RUN = build/signoff/dip_led_current_sense.sim.loop/spec/loop/$(CORNER)_vdd_5.0
 
-.PHONY: all rtl logic layout flow stimulus plot_tools loop sim delay_terms crossings signoff test check clean
+.PHONY: all rtl logic layout flow stimulus plot_tools loop sim mismatch delay_terms crossings signoff test check clean
 
 all: rtl
 
@@ -91,6 +91,11 @@ loop: rtl layout plot_tools
 
 sim: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Outside CI. Trip statistics over the 30 mismatch samples of the trip bench.
+mismatch: rtl layout
+	signoff sim $(CONFIG) trip --samples 30 -j 4 --out build/mismatch
+	$(PYTHON) -m dip_led_current_sense.mismatch build/mismatch/spec/trip
 
 # The tester's delay terms, from the model bench at the typical corner.
 # Rerun after any change to the circuit or the board, and commit the table.
