@@ -46,7 +46,9 @@ iinductor VIN SW dc 1
 .control
 set num_threads=1
 save v(vin) v(cs) v(drv) v(sw)
-tran 5n @STOP@ 0 2n
+* The step is held to 1 ns. With 2 ns the solver stalled at a switch
+* edge at ff, -40 C with the trips moved 21 mV by a load mismatch.
+tran 5n @STOP@ 0 1n
 set wr_singlescale
 set wr_vecnames
 let sense = v(vin) - v(cs)
