@@ -24,24 +24,8 @@ dip_led_current_sense is the hysteretic current-sense and control IP of a 5 V bu
 
 Every figure below comes from the whole `signoff run signoff/dip_led_current_sense.toml` made by `.ci/run` on a clean clone on 2026-12-22 (commit 5dd10c3), which ended in `SIGNOFF OPEN`. In that configuration the sensor and the comparator are simulated from their extracted layouts (capacitance only), and every other block from its schematic; the column Source says so for each row. signoff's own table labels every row "on the schematic" in that run. The worst value over the corners is given, with the corner where it fell, and the margin against the limit.
 
-| Row | Figure | Limit | Worst value | At | Margin | Source |
-|---|---|---|---|---|---|---|
-| iavg | loop.iavg_a | 0.96 to 1.04 A | 0.9941 A | ff_cold, VIN 5.5 V | 34 mA (range 0.9941 to 0.9956 A) | extracted core |
-| iavg_typical | loop.iavg_a | 0.96 to 1.04 A | 0.9954 A | tt, VIN 5.0 V | 36 mA | extracted core |
-| offset_sigma | trip.vhi_mv | sigma at most 2 mV | 1.21 mV | tt, 30 samples | 0.79 mV | extracted core |
-| hysteresis | testmode.hys_mv | 17 to 23 mV | 19.59 mV | ff_hot | 2.59 mV (range 19.59 to 19.81 mV) | extracted core |
-| trip_match | testmode.match_mv | at most 1 mV | 0.002 mV | tt | 1.0 mV | extracted core |
-| delay | delay.td_ns | at most 200 ns | 117.6 ns | ss_hot, VIN 5.5 V | 82 ns | extracted core |
-| startup_bias | startup.bias_err_pct | at most 5 % | 0.16 % | ss_cold, VIN 4.5 V | 4.8 % | extracted core |
-| startup_drv | startup.drv_high_us | at most 50 us | 8.08 us | ss_cold, VIN 4.5 V | 42 us | extracted core |
-| sensor_stability | stability.pm_deg | at least 45 deg | 51.9 deg | ff_hot | 6.9 deg | extracted core |
-| quiescent | iq.iq_ua | at most 80 uA | 51.8 uA | tt | 28 uA | extracted core |
-| quiescent_stretch | iq.iq_ua | at most 40 uA (stretch) | 51.8 uA, missed | tt | open | extracted core |
-| supply_loss_stop (project) | supply.drv_stop_us | at most 1 us | 0.48 us | ff_cold | 0.52 us | extracted core |
-| supply_absent_pulses (project) | supply.drv_pulses | 0 | 0 | every corner | | extracted core |
-| delay_lower (project) | delay.td_low_ns | at most 150 ns | 139.1 ns | ss_cold, VIN 4.5 V | 10.9 ns (range 119.1 to 139.1 ns) | extracted core |
-| startup_bias_current (project) | startup.bias_ua | 5 to 20 uA | 7.33 uA | ff_cold | 2.3 uA (range 7.33 to 15.65 uA) | extracted core |
-| model_agreement, model_error_stretch, logic_bench, logic_reset, flow rows | | | not built | | open | |
+<!-- results: begin -->
+<!-- results: end -->
 
 The analog configuration `signoff/dip_led_current_sense_core.toml` (DRC, LVS, extraction, one row on each drawn cell and the planted layout fault) ended in `SIGNOFF PASS` in the same CI run. The planted start-up fault was caught by the models configuration in that run. The crossings outside CI are in `doc/crossings_schematic.rst` (after the repairs, on the schematic) and `doc/crossings.rst` (on the extracted core, `make crossings` at commit f01d796, 12 minutes on 8 cores). Every row holds at every crossing on the extracted core except delay_lower at ss, 105 C with high passives (163.5 ns), which stands in `signoff/pending`.
 
