@@ -8,12 +8,16 @@ CROSSING_CORNERS = ss_cold_hv ff_hot_lv ss_hot_hires_lv ss_hot_hires_hv \
 CROSSING_BENCHES = trip testmode delay stability startup iq supply loop
 CROSSING_FLAGS  ?=
 CROSSING_DOC    ?= doc/crossings.rst
+RECORD_CONFIG    = benches/records.toml
+RECORD_CORNERS   = tt ss_cold ss_hot ff_cold ff_hot tt_m40 tt_0 tt_70 tt_105
+RECORD_DOC      ?= doc/records.rst
+RECORD_PLOTS    ?= doc/plots
 BENCH   ?= loop
 CORNER  ?= tt
 PYTHON  ?= python3
 LOOP_RUN = build/signoff/dip_led_current_sense.sim.loop/spec/loop/$(CORNER)_vdd_5.0
 
-.PHONY: all rtl logic layout flow stimulus plot_tools loop sim crossings signoff test check clean
+.PHONY: all rtl logic layout flow stimulus plot_tools loop sim crossings records signoff test check clean
 
 all: rtl
 
@@ -105,6 +109,18 @@ crossings: rtl layout
 	    --out build/crossings/CORNER-startup-5.5 > build/crossings/CORNER-startup-5.5.log 2>&1; true'
 	$(PYTHON) -m dip_led_current_sense.crossings build/crossings $(CROSSING_DOC) \
 	  --command "make crossings $(if $(CROSSING_FLAGS),CROSSING_FLAGS=$(CROSSING_FLAGS))"
+
+# Outside CI. The model bench runs at the corners of the lock and at the
+# typical process over temperature, three runs side by side on one core
+# each. A run that fails is listed in the document, and the target fails.
+records: rtl layout plot_tools
+	rm -rf build/records
+	mkdir -p build/records
+	@echo $(RECORD_CORNERS) | tr ' ' '\n' | xargs -P 3 -I CORNER sh -c '\
+	  signoff sim $(RECORD_CONFIG) model --corner CORNER -j 1 \
+	    --out build/records/CORNER > build/records/CORNER.log 2>&1; true'
+	$(PYTHON) -m dip_led_current_sense.records build/records $(RECORD_DOC) $(RECORD_PLOTS) \
+	  --command "make records" --commit $$(git describe --always --dirty --abbrev=7)
 
 # ------------------------------------------------------------
 # Checks

@@ -65,7 +65,7 @@ The tests are the project's pytest suite, the whole `signoff run` on every confi
 
     make check
 
-While designing, one bench at one corner is run by `make sim BENCH=delay CORNER=ss_cold`. The layout is drawn by `make layout`, and `make crossings` runs the short benches at the crossings outside CI and writes `doc/crossings.rst`. The test controller is taken through the stock OpenROAD flow on sky130_fd_sc_hd by `make flow`, which is also the sign-off bench `flow`. It prints the worst setup and hold slack over the slow and fast Liberty corners with a 5 % derate, and the detailed router's violations.
+While designing, one bench at one corner is run by `make sim BENCH=delay CORNER=ss_cold`. The layout is drawn by `make layout`, and `make crossings` runs the short benches at the crossings outside CI and writes `doc/crossings.rst`. `make records` runs the model bench at the five corners of the lock and at the typical process over temperature, three runs at a time outside CI, and writes the model's datasheet curves and tables to `doc/records.rst` and `doc/plots/`. The test controller is taken through the stock OpenROAD flow on sky130_fd_sc_hd by `make flow`, which is also the sign-off bench `flow`. It prints the worst setup and hold slack over the slow and fast Liberty corners with a 5 % derate, and the detailed router's violations.
 
 ## 4. Tools
 
