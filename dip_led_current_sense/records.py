@@ -435,7 +435,9 @@ def document(runs, failed, conditions, images, marks, command, commit):
     text += heading("3. Trip points", "=")
     text += paragraph("The static trips at the sense resistor come from the .dc runs with M10 forced on (upper",
                       "trip) and off (lower trip). The hysteresis ratio is the sensor's gain into the",
-                      "comparator with M10 off over that with M10 on, nominally 21/19.")
+                      "comparator with M10 off over that with M10 on, nominally 21/19. The fine sweep steps",
+                      "the sense drop by 40 uV, so trips that differ by less than about one step cannot be told",
+                      "apart.")
     rows = [[corner, f"{numbers[corner]['static_high_mv']:.2f}", f"{numbers[corner]['static_low_mv']:.2f}",
              f"{numbers[corner]['hysteresis_mv']:.2f}", f"{numbers[corner]['hysteresis_ratio']:.4f}"]
             for corner in ordered]
