@@ -7,11 +7,12 @@ The sense drop V = Rs*I rises while the switch is on and falls while the
 diode carries the current. The comparator trips at the static points
 V_high and V_low, each one late by its own delay, so the current turns at
 
-    peak   = V_high/Rs + S_up(peak)*(t_up(S_up) + t_off)
-    valley = V_low/Rs  - S_down(valley)*(t_down(S_down) + t_on)
+    peak   = I_high + S_up(I_high)*(t_up(S_up) + t_off)
+    valley = I_low  - S_down(I_low)*(t_down(S_down) + t_on)
 
-where t_up and t_down run from the crossing to DRV at half VIN, and t_off
-and t_on from DRV to the switch node at half swing. Over a whole cycle
+with I_high = V_high/Rs and I_low = V_low/Rs and each slope taken at its
+trip current. t_up and t_down run from the crossing to DRV at half VIN, and
+t_off and t_on from DRV to the switch node at half swing. Over a whole cycle
 
     I_avg = (Q_rise + Q_fall)/(T_rise + T_fall)
 
