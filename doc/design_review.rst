@@ -51,9 +51,9 @@ The findings and their coverage are listed in the table below.
      - bias_err_pct compares the current at 50 us with the deck's own operating
        point, bias_ua prints that point, and drv_high_us counts only a DRV high
        of 1 us with the reference within 5 %.
-     - startup rows and the project row startup_bias_current; the planted
-       fault on the start-up branch is not built yet
-     - rows run; fault pending
+     - startup rows, the project row startup_bias_current and the planted
+       fault startup_kick_to_ground
+     - rows met and the fault caught in the CI run recorded in the README
    * - R4
      - The offset budget left out sink mismatch through R1 + 1/gm1, load
        mismatch and resistor heads, for 1.70 mV in all.
@@ -86,7 +86,9 @@ The findings and their coverage are listed in the table below.
      - Noise taken in the M10-off state, without the power switch, failing on a
        negative or non-finite density, labelled an estimate.
      - model bench
-     - not built yet
+     - built: .noise with M10 forced off and no power switch, failing on a
+       negative or non-finite density and on poly resistors with no noise; the
+       jitter is printed as an estimate (doc/records.rst)
    * - R8
      - A tester that aborts a code and toggles DIM leaves stale bits that form
        A5A5, and a key match during the reset release is lost.
@@ -137,7 +139,10 @@ The findings and their coverage are listed in the table below.
        model's delay term at VIN 4.5, 5.0 and 5.5 V, and passes a part only if
        all three lie within 4 %. The borderline part above is a test case.
      - Python tester and its tests
-     - not built yet
+     - tester_verdict met at every corner in the CI run recorded in the
+       README. With the delay terms of the circuit as built (-2.81 mA at VIN
+       4.5 V) the borderline part is predicted at 0.9627 A and passes, so its
+       test stays as a listed miss in signoff/pending
    * - F1
      - The first reference spans 4.7 to 1 over the crossings: 22.08 uA at ss,
        105 C, 4.5 V with low passives (24.06 uA at 5.5 V) and 5.15 uA at ff,
@@ -202,7 +207,7 @@ The findings and their coverage are listed in the table below.
      - None in the circuit, because the inductor current in the sense
        resistor cannot step. The datasheet gives the note on CS spikes.
      - datasheet
-     - datasheet not written yet
+     - datasheet, section on CS spikes
    * - F7
      - PWM dimming needs a minimum DIM-high time, because the inductor drains
        while DIM is low (32 us at tt to the first trip).
@@ -217,7 +222,10 @@ The findings and their coverage are listed in the table below.
      - Note
      - None needed. With the systematic error, 3 sigma stays inside 4 %.
      - offset_sigma row, datasheet mismatch figures
-     - offset_sigma 1.52 mV over 30 samples on the extracted core; the datasheet is not written yet
+     - offset_sigma 1.21 mV on the extracted core; make mismatch (30 samples,
+       commit 7ff3157) gives a midpoint sigma of 1.16 mV (0.58 %), a
+       hysteresis sigma of 0.12 mV and a correlation of 0.998, in the
+       datasheet
    * - C1
      - A weak-inversion multiplier pair cannot feed the bias lines, because
        the sensor's sinks would carry a few nA a square.
@@ -226,7 +234,7 @@ The findings and their coverage are listed in the table below.
        come from strong-inversion diodes on branches mirrored from it, and
        VBN's diode is the sensor's own sink.
      - startup_bias_current, offset_sigma and quiescent rows
-     - met on the extracted core (quiescent 40.9 uA, offset_sigma 1.52 mV)
+     - met on the extracted core (quiescent 51.8 uA, offset_sigma 1.21 mV)
    * - C2
      - A 20 um M10 is about 140 ohm at ss, 105 C, against 88 ohm with low
        passives.
@@ -243,4 +251,6 @@ The findings and their coverage are listed in the table below.
        low passives at 4.5 V and 5.5 V, and the lower-trip delay row also runs
        at 4.5 V.
      - crossing runs (make crossings), delay_lower row
-     - crossings run on the schematic and on the extracted core; the lower-trip delay misses at six crossings on the extracted core, listed open
+     - crossings run on the schematic and on the extracted core; on the
+       extracted core the lower-trip delay misses only at ss, 105 C with high
+       passives (163.5 ns at 4.5 V, 155.5 ns at 5.5 V), listed open
