@@ -13,7 +13,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 LOOP_RUN = build/signoff/dip_led_current_sense.sim.loop/spec/loop/$(CORNER)_vdd_5.0
 
-.PHONY: all rtl layout stimulus plot_tools loop sim crossings signoff test check clean
+.PHONY: all rtl layout stimulus plot_tools loop sim crossings dimming signoff test check clean
 
 all: rtl
 
@@ -78,6 +78,15 @@ crossings: rtl layout
 	    --out build/crossings/CORNER-startup-5.5 > build/crossings/CORNER-startup-5.5.log 2>&1; true'
 	$(PYTHON) -m dip_led_current_sense.crossings build/crossings $(CROSSING_DOC) \
 	  --command "make crossings $(if $(CROSSING_FLAGS),CROSSING_FLAGS=$(CROSSING_FLAGS))"
+
+# Outside CI. The long DIM pulse, the direct PWM runs and the t_min pulses
+# at every corner run three side by side on one core each. The report is
+# written even when a run fails, and then lists the failure and fails.
+dimming: rtl layout plot_tools
+	rm -rf build/dimming
+	$(PYTHON) -m dip_led_current_sense.dimming simulate build/dimming -j 3; \
+	$(PYTHON) -m dip_led_current_sense.dimming report build/dimming doc/dimming.rst doc/plots/dimming.png \
+	  --command "make dimming"
 
 # ------------------------------------------------------------
 # Checks

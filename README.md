@@ -65,7 +65,7 @@ The tests are the project's pytest suite, the whole `signoff run` on every confi
 
     make check
 
-While designing, one bench at one corner is run by `make sim BENCH=delay CORNER=ss_cold`. The layout is drawn by `make layout`, and `make crossings` runs the short benches at the crossings outside CI and writes `doc/crossings.rst`.
+While designing, one bench at one corner is run by `make sim BENCH=delay CORNER=ss_cold`. The layout is drawn by `make layout`, and `make crossings` runs the short benches at the crossings outside CI and writes `doc/crossings.rst`. `make dimming` measures the minimum DIM-high time at every corner and the PWM dimming curve outside CI, and writes `doc/dimming.rst` with `doc/plots/dimming.png`.
 
 ## 4. Tools
 
