@@ -550,9 +550,10 @@ def corner_section(results, failures):
                  "than this leaves the LED current short of regulation at that corner.", ""]
     if overshoot:
         where, value = largest_magnitude(overshoot)
-        text += [f"The first peak differs from the highest later peak by at most {1e3 * value:+.2f} mA,",
-                 f"at {where}. " + ("No runt pulse was seen." if runts == 0 else f"{runts:.0f} runt pulses were seen."),
-                 ""]
+        higher = "higher" if value > 0 else "lower"
+        text += [f"The first peak and the highest later peak differ by at most {1e3 * abs(value):.2f} mA, with the",
+                 f"first peak {higher} at {where}. "
+                 + ("No runt pulse was seen." if runts == 0 else f"{runts:.0f} runt pulses were seen."), ""]
     if stalled:
         text += ["A run that stalled gives its figures up to the stall, and section 5 gives its cause.", ""]
     return text
