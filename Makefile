@@ -17,7 +17,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 LOOP_RUN = build/signoff/dip_led_current_sense.sim.loop/spec/loop/$(CORNER)_vdd_5.0
 
-.PHONY: all rtl logic layout flow stimulus plot_tools loop sim mismatch delay_terms crossings records signoff test check clean
+.PHONY: all rtl logic layout flow stimulus plot_tools loop sim mismatch delay_terms crossings records dimming signoff test check clean
 
 all: rtl
 
@@ -132,6 +132,15 @@ records: rtl layout plot_tools
 	    --out build/records/CORNER > build/records/CORNER.log 2>&1; true'
 	$(PYTHON) -m dip_led_current_sense.records build/records $(RECORD_DOC) $(RECORD_PLOTS) \
 	  --command "make records" --commit $$(git describe --always --dirty --abbrev=7)
+
+# Outside CI. The long DIM pulse, the direct PWM runs and the t_min pulses
+# at every corner run three side by side on one core each. The report is
+# written even when a run fails, and then lists the failure and fails.
+dimming: rtl layout plot_tools
+	rm -rf build/dimming
+	$(PYTHON) -m dip_led_current_sense.dimming simulate build/dimming -j 3; \
+	$(PYTHON) -m dip_led_current_sense.dimming report build/dimming doc/dimming.rst doc/plots/dimming.png \
+	  --command "make dimming"
 
 # ------------------------------------------------------------
 # Checks
