@@ -53,7 +53,9 @@ xpower   VIN CS SW DRV 0 buck_power_stage
 .control
 set num_threads=1
 save v(dim) v(drv) i(v.xpower.vled)
-tran 20n $&dim_stop
+* The step is held to 10 ns. With free steps the solver stalled at a
+* switch turn-off 145.4 us into the run at tt and VIN 5.5 V.
+tran 20n $&dim_stop 0 10n
 set wr_singlescale
 set wr_vecnames
 wrdata dimming.txt v(dim) v(drv) i(v.xpower.vled)
