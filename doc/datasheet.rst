@@ -199,7 +199,7 @@ falls. It then sends A5 01, ramps from 204 mV to 176 mV and reads the lower
 trip where TESTOUT rises, and raises DIM to leave the test mode. The average
 current is predicted at VIN 4.5 V, 5.0 V and 5.5 V as the static mean of the
 two readings plus the model's delay term at that VIN (model/delay_terms.toml,
-from the model bench at tt: -2.81 mA, -2.52 mA and -2.07 mA). A part passes
+from the model bench at tt: -2.82 mA, -2.52 mA and -2.08 mA). A part passes
 only if all three predictions lie within 4 % of 1 A. A missing, inverted or
 unreadable reading fails the part.
 
