@@ -53,9 +53,10 @@ xpower   VIN CS SW DRV 0 buck_power_stage
 .control
 set num_threads=1
 save v(dim) v(drv) i(v.xpower.vled)
-* The step is held to 10 ns. With free steps the solver stalled at a
-* switch turn-off 145.4 us into the run at tt and VIN 5.5 V.
-tran 20n $&dim_stop 0 10n
+* The step is held to 5 ns. With free steps the solver stalled at a
+* switch turn-off at tt and VIN 5.5 V, and with 10 ns where the drain
+* ends at ff, -40 C and VIN 5.5 V.
+tran 20n $&dim_stop 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata dimming.txt v(dim) v(drv) i(v.xpower.vled)
