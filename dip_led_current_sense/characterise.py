@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import MeasurementError
+from .measure import MeasurementError, read_columns
 from .model import Board, DelayFit, Parameters, Sensor
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -75,27 +75,7 @@ def run_ngspice(deck, done_marker):
 
 def read_table(path, names):
     """Columns of a wrdata file by name; the first column is the scale, whatever its name."""
-    try:
-        with open(path) as stream:
-            header = stream.readline().split()
-            rows = [line.split() for line in stream if line.strip()]
-    except OSError as error:
-        raise MeasurementError(f"no data file: {error}") from None
-    try:
-        table = np.array(rows, dtype=float)
-    except ValueError:
-        raise MeasurementError(f"{path}: a row is not numeric or is short") from None
-    if table.ndim != 2 or table.shape[1] != len(header) or len(table) < 2:
-        raise MeasurementError(f"{path}: {len(header)} columns named, rows do not match")
-    if not np.all(np.isfinite(table)):
-        raise MeasurementError(f"{path}: a value is not finite")
-    index = {name.lower(): column for column, name in enumerate(header)}
-    columns = {"scale": table[:, 0]}
-    for name in names:
-        if name.lower() not in index:
-            raise MeasurementError(f"{path}: no column {name}")
-        columns[name] = table[:, index[name.lower()]]
-    return columns
+    return read_columns(path, names, scale="scale")
 
 
 # ------------------------------------------------------------

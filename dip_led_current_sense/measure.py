@@ -21,10 +21,12 @@ class MissingFigure(MeasurementError):
 # ------------------------------------------------------------
 # Waveform files
 # ------------------------------------------------------------
-def read_wrdata(path, names):
+def read_columns(path, names, scale="time"):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
-    Returns {name: array} for time and each name asked for, matched without case.
+    Returns {scale: array} for the first column and {name: array} for each
+    name asked for, matched without case. With scale="time" the first column
+    must be time and must not run backwards.
     """
     try:
         with open(path) as stream:
@@ -32,7 +34,7 @@ def read_wrdata(path, names):
             rows = [line.split() for line in stream if line.strip()]
     except OSError as error:
         raise MeasurementError(f"no waveform file: {error}") from None
-    if not header or header[0].lower() != "time":
+    if scale == "time" and (not header or header[0].lower() != "time"):
         raise MeasurementError(f"{path}: the first column is not time")
     try:
         table = np.array(rows, dtype=float)
@@ -42,15 +44,20 @@ def read_wrdata(path, names):
         raise MeasurementError(f"{path}: {len(header)} columns named, rows do not match")
     if not np.all(np.isfinite(table)):
         raise MeasurementError(f"{path}: the waveform holds a value that is not finite")
-    if np.any(np.diff(table[:, 0]) < 0):
+    if scale == "time" and np.any(np.diff(table[:, 0]) < 0):
         raise MeasurementError(f"{path}: time runs backwards")
     index = {name.lower(): column for column, name in enumerate(header)}
-    columns = {"time": table[:, 0]}
+    columns = {scale: table[:, 0]}
     for name in names:
         if name.lower() not in index:
             raise MeasurementError(f"{path}: no column {name}")
         columns[name] = table[:, index[name.lower()]]
     return columns
+
+
+def read_wrdata(path, names):
+    """Columns of a transient's wrdata file: time and each name asked for."""
+    return read_columns(path, names)
 
 
 # ------------------------------------------------------------
