@@ -136,19 +136,39 @@ VDD18.
 4.3 PWM dimming
 ---------------
 
-While DIM is low DRV is held low and the inductor drains to zero in 15 us to
-18 us. After DIM rises the current must climb from zero to the first trip
+While DIM is low DRV is held low and the inductor drains to zero in 14.6 us to
+17.7 us. After DIM rises the current must climb from zero to the first trip
 before regulation starts, so a DIM pulse shorter than the minimum DIM-high
 time t_min delivers less than its share. t_min is 32.0 us at tt and VIN
 5.0 V, and 50.0 us at worst (ss, -40 C, VIN 4.5 V). The table gives t_min
-at each corner of the lock from ``make dimming``.
+at each corner of the lock from ``make dimming`` (commit 9ac602a).
 
-.. include:: dimming_tmin.rst
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - t_min at VIN 4.5 V (us)
+     - t_min at VIN 5.5 V (us)
+   * - tt
+     - 44.58
+     - 25.07
+   * - ss_cold
+     - 49.97
+     - 26.67
+   * - ss_hot
+     - 39.60
+     - 23.41
+   * - ff_cold
+     - 49.85
+     - 26.62
+   * - ff_hot
+     - 39.50
+     - 23.38
 
 The average LED current against DIM duty at 1 kHz and 10 kHz is shown
 below. It is composed from one transistor run of a 1000 us DIM pulse and its
 drain, which holds for every DIM-low time longer than the drain, and agrees
-with direct runs of whole PWM periods within 0.06 mA (doc/dimming.rst).
+with direct runs of whole PWM periods within 0.07 mA (doc/dimming.rst).
 The first peak after DIM rises is within 0.01 mA of the later ones, with no
 runt pulse.
 

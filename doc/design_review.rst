@@ -215,7 +215,9 @@ The findings and their coverage are listed in the table below.
      - None in the IP. The datasheet gives the minimum DIM-high time and the
        dimming curve.
      - datasheet dimming curve
-     - datasheet not written yet
+     - make dimming (commit 9ac602a): t_min 32.0 us at tt and VIN 5.0 V,
+       49.97 us at worst (ss_cold, VIN 4.5 V); the curve at 1 kHz and 10 kHz
+       is in the datasheet
    * - F8
      - With mismatch the two trips move together (correlation 0.998), so the
        midpoint sigma is 1.27 mV and the hysteresis sigma 0.13 mV.
