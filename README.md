@@ -22,12 +22,38 @@ dip_led_current_sense is the hysteretic current-sense and control IP of a 5 V bu
 
 ## 2. Results
 
-Every figure below comes from the whole `signoff run signoff/dip_led_current_sense.toml` made by `.ci/run` on a clean clone on 2026-12-22 (commit 5dd10c3), which ended in `SIGNOFF OPEN`. In that configuration the sensor and the comparator are simulated from their extracted layouts (capacitance only), and every other block from its schematic; the column Source says so for each row. signoff's own table labels every row "on the schematic" in that run. The worst value over the corners is given, with the corner where it fell, and the margin against the limit.
+Every figure below comes from the whole `signoff run signoff/dip_led_current_sense.toml` made by `.ci/run` on a clean clone on 2026-12-22 (commit 5e5bde5), which ended in `SIGNOFF PASS`. In that configuration the sensor and the comparator are simulated from their extracted layouts (capacitance only), and every other block from its schematic; the column Source says so for each row. signoff's own table labels the analog rows "on the schematic" in that run. The model's rows take their parameters only from block runs at the same corner, and model_vs_loop runs the loop deck beside them. The worst value over the corners is given, with the corner where it fell. The table is written by `python3 -m dip_led_current_sense.results` from that run's `spec/values.csv`.
 
 <!-- results: begin -->
+| Row | Figure | Limit | Worst value | At | Range | Status | Source |
+|---|---|---|---|---|---|---|---|
+| iavg | loop.iavg_a | 0.96 to 1.04 A | 0.9941 A | ff_cold, VIN 5.5 V | 0.9941 to 0.9956 A | met | extracted core |
+| iavg_typical | loop.iavg_a | 0.96 to 1.04 A | 0.9954 A | tt, VIN 5.0 V |  | met | extracted core |
+| offset_sigma | trip.vhi_mv | at most 2 mV | 1.207 mV | tt, sigma of 30 samples |  | met | extracted core |
+| hysteresis | testmode.hys_mv | 17 to 23 mV | 19.59 mV | ff_hot | 19.59 to 19.81 mV | met | extracted core |
+| trip_match | testmode.match_mv | at most 1 mV | 0.0022 mV | tt |  | met | extracted core |
+| delay | delay.td_ns | at most 200 ns | 117.6 ns | ss_hot, VIN 5.5 V | 104.5 to 117.6 ns | met | extracted core |
+| startup_bias | startup.bias_err_pct | at most 5 % | 0.1624 % | ss_cold, VIN 4.5 V | 0.004458 to 0.1624 % | met | extracted core |
+| startup_drv | startup.drv_high_us | at most 50 us | 8.08 us | ss_cold, VIN 4.5 V | 6.34 to 8.08 us | met | extracted core |
+| sensor_stability | stability.pm_deg | at least 45 deg | 51.87 deg | ff_hot | 51.87 to 55.76 deg | met | extracted core |
+| quiescent | iq.iq_ua | at most 80 uA | 51.79 uA | tt |  | met | extracted core |
+| quiescent_stretch | iq.iq_ua | at most 40 uA (stretch) | 51.79 uA | tt |  | missed (stretch) | extracted core |
+| model_agreement | model_vs_loop.agreement_pct | at most 1 % | 0.004506 % | tt, VIN 5.0 V |  | met | model against the loop, extracted core |
+| model_error_stretch | model.error_pct | at most 2 % (stretch) | 0.661 % | ff_cold | 0.4928 to 0.661 % | met (stretch) | model, from block runs on the extracted core |
+| logic_bench | logic.failures | at most 0 | 0 | tt |  | met | RTL in Icarus |
+| logic_reset | logic.unknown_outputs | at most 0 | 0 | tt |  | met | RTL in Icarus |
+| flow_setup_slack | flow.setup_slack_ns | at least 0 ns | 8.659 ns | tt |  | met | routed controller, OpenROAD |
+| flow_hold_slack | flow.hold_slack_ns | at least 0 ns | 0.249 ns | tt |  | met | routed controller, OpenROAD |
+| flow_route_violations | flow.route_violations | at most 0 | 0 | tt |  | met | routed controller, OpenROAD |
+| supply_loss_stop (project) | supply.drv_stop_us | at most 1 us | 0.4762 us | ff_cold | 0.2193 to 0.4762 us | met | extracted core |
+| supply_absent_pulses (project) | supply.drv_pulses | 0 | 0 | tt | 0 to 0 | met | extracted core |
+| delay_lower (project) | delay.td_low_ns | at most 150 ns | 139.1 ns | ss_cold, VIN 4.5 V | 119.1 to 139.1 ns | met | extracted core |
+| model_error (project) | model.error_pct | at most 4 % | 0.661 % | ff_cold | 0.4928 to 0.661 % | met | model, from block runs on the extracted core |
+| tester_verdict (project) | tester.verdict | at least 1 | 1 | tt | 1 to 1 | met | tester program on the extracted core |
+| startup_bias_current (project) | startup.bias_ua | 5 to 20 uA | 7.33 uA | ff_cold | 7.33 to 15.65 uA | met | extracted core |
 <!-- results: end -->
 
-The analog configuration `signoff/dip_led_current_sense_core.toml` (DRC, LVS, extraction, one row on each drawn cell and the planted layout fault) ended in `SIGNOFF PASS` in the same CI run. The planted start-up fault was caught by the models configuration in that run. The crossings outside CI are in `doc/crossings_schematic.rst` (after the repairs, on the schematic) and `doc/crossings.rst` (on the extracted core, `make crossings` at commit f01d796, 12 minutes on 8 cores). Every row holds at every crossing on the extracted core except delay_lower at ss, 105 C with high passives (163.5 ns), which stands in `signoff/pending`.
+The only row missed is the stretch goal of 40 uA on the quiescent current (51.8 uA, against the limit of 80 uA), which gates nothing and stands in `signoff/pending`. The analog configuration `signoff/dip_led_current_sense_core.toml` (DRC, LVS, extraction, one row on each drawn cell and the planted layout fault) also ended in `SIGNOFF PASS` in the same CI run. All four planted faults were caught: the start-up branch kicked to ground (startup_bias), the controller's key matched one bit short (logic_bench), a first-stage comparator load drawn narrow on one side (model_error, at every corner) and the n-well of M3 tied to its drain in the layout (lvs, core configuration). The pytest suite ran 136 tests with one listed miss (the borderline part of the production test, in `signoff/pending`). The crossings outside CI are in `doc/crossings_schematic.rst` (after the repairs, on the schematic) and `doc/crossings.rst` (on the extracted core, `make crossings` at commit f01d796, 12 minutes on 8 cores). Every row holds at every crossing on the extracted core except delay_lower at ss, 105 C with high passives (163.5 ns), which stands in `signoff/pending`. The datasheet is `doc/datasheet.rst`.
 
 The figure below shows the inductor current and DRV at tt and VIN 5.0 V, from `make loop`.
 
@@ -37,7 +63,7 @@ The drawn core (sensor_front, sensor_output and hysteretic_comparator) is shown 
 
 ![Layout of the core](doc/plots/core_layout.png)
 
-The whole `.ci/run` of that clean clone took 330 s of wall time on 8 cores with nothing else running, against the aim of 30 minutes.
+The whole `.ci/run` of that clean clone took 690 s of wall time on 8 cores with nothing else running, against the aim of 30 minutes.
 
 ## 3. Commands
 
