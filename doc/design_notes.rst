@@ -459,3 +459,16 @@ of the coarse range, so the measure failed instead of the figure. The coarse swe
 now spans 160 to 260 mV in 4 mV steps, followed by 0.4 mV and 40 uV steps. At
 tt and VIN 5.0 V the model gives 0.99534 A against the loop deck's 0.99538 A
 (model_vs_loop at commit 3b3163c).
+
+41. Solver stalls in the model's and the dimming runs
+=====================================================
+
+With the planted first-stage load fault, the model's delay run at ff, -40 C
+stopped with a time step too small at a switch edge (2 ns step cap), so the
+row gave no figure instead of failing. The delay run now holds its step to
+1 ns, and the fault moves model.error_pct to 7.2 % to 12.9 % over the corners
+of the lock. The dimming runs first had a free step and stalled at a switch
+turn-off 145.4 us into the run at tt and VIN 5.5 V; with a 10 ns cap the
+stall moved to the end of the drain at ff, -40 C and VIN 5.5 V, where the
+inductor current reaches zero with both diodes off. With a 5 ns cap every
+run of make dimming finished (commit 9ac602a).
