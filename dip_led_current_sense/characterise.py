@@ -2,6 +2,7 @@
 # characterise.py  block simulations that feed the model
 # ------------------------------------------------------------
 import math
+import os
 import subprocess
 from pathlib import Path
 
@@ -28,6 +29,21 @@ NOISE_LOW_HZ = 1e3
 
 class SimulationError(RuntimeError):
     pass
+
+
+def signoff_environment():
+    """Run folder, header, netlist, VIN and VDD18 of a command bench run by signoff."""
+    try:
+        return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDD18"]))
+    except KeyError as missing:
+        raise SystemExit(f"{missing} is not set; run the bench through signoff") from None
+
+
+def require_controller():
+    """The controller's RTL, compiled for d_cosim, must exist before a deck that cosimulates it."""
+    if not (ROOT / "build" / "test_controller.vvp").is_file():
+        raise SimulationError("build/test_controller.vvp is missing (make rtl)")
 
 
 # ------------------------------------------------------------

@@ -10,7 +10,6 @@ import numpy as np
 
 from .measure import MeasurementError, format_figures
 
-SENSE_OHM = 0.2
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 

@@ -26,6 +26,8 @@ from dataclasses import asdict, dataclass, field
 import numpy as np
 
 TARGET_A = 1.0
+SENSE_OHM = 0.2
+SUPPLIES = (4.5, 5.0, 5.5)
 REFERENCE_V = 0.210
 
 
@@ -46,7 +48,7 @@ class Board:
     diode_drop_v: tuple
     switch_supply_v: tuple
     switch_ohm: tuple
-    sense_ohm: float = 0.2
+    sense_ohm: float = SENSE_OHM
     inductor_h: float = 56e-6
     winding_ohm: float = 0.05
     source_ohm: float = 0.02

@@ -14,7 +14,8 @@ from pathlib import Path
 import numpy as np
 
 from . import model
-from .model_bench import SUPPLIES, slopes_at
+from .model import SUPPLIES
+from .model_bench import slopes_at
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNER_FILES = (ROOT / "signoff" / "dip_led_current_sense.limits.toml", ROOT / "benches" / "records.toml")

@@ -13,7 +13,6 @@ within 4 % of 1 A.
 """
 import argparse
 import math
-import os
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -23,15 +22,13 @@ import numpy as np
 
 from . import characterise
 from .measure import MeasurementError, format_figures
+from .model import SENSE_OHM, SUPPLIES, TARGET_A
 from .pattern import FORCE_VAL, TEST, pwl, serial_code, wrap
 
 ROOT = characterise.ROOT
 DELAY_TERMS = ROOT / "model" / "delay_terms.toml"
 
-SENSE_OHM = 0.2
-TARGET_A = 1.0
 LIMIT_PCT = 4.0
-SUPPLIES = (4.5, 5.0, 5.5)
 
 # ------------------------------------------------------------
 # Program timing (s) and sense levels (V)
@@ -179,14 +176,8 @@ def test_part(folder, header, netlist, logic_supply):
 
 
 def bench():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        logic_supply = float(os.environ["SIGNOFF_VDD18"])
-    except KeyError as missing:
-        raise SystemExit(f"tester: {missing} is not set; run it through signoff") from None
-    if not (ROOT / "build" / "test_controller.vvp").is_file():
-        raise characterise.SimulationError("build/test_controller.vvp is missing (make rtl)")
+    folder, header, netlist, _, logic_supply = characterise.signoff_environment()
+    characterise.require_controller()
 
     delay_terms = load_delay_terms()
     readings = test_part(folder, header, netlist, logic_supply)
