@@ -107,7 +107,7 @@ The findings and their coverage are listed in the table below.
      - Circuit faults aim at rows run at tt alone, start-up stops at 60 us, and
        the model has 300 s.
      - wall time of the CI run, in the README
-     - recorded: 690 s at commit 5e5bde5 with the model, tester, logic and
+     - recorded: 630 s at commit 391272a with the model, tester, logic and
        flow benches and four planted faults
    * - R10
      - With its well on its source, the comparator pair leaves saturation at a

@@ -22,7 +22,7 @@ dip_led_current_sense is the hysteretic current-sense and control IP of a 5 V bu
 
 ## 2. Results
 
-Every figure below comes from the whole `signoff run signoff/dip_led_current_sense.toml` made by `.ci/run` on a clean clone on 2026-12-22 (commit 5e5bde5), which ended in `SIGNOFF PASS`. In that configuration the sensor and the comparator are simulated from their extracted layouts (capacitance only), and every other block from its schematic; the column Source says so for each row. signoff's own table labels the analog rows "on the schematic" in that run. The model's rows take their parameters only from block runs at the same corner, and model_vs_loop runs the loop deck beside them. The worst value over the corners is given, with the corner where it fell. The table is written by `python3 -m dip_led_current_sense.results` from that run's `spec/values.csv`.
+Every figure below comes from the whole `signoff run signoff/dip_led_current_sense.toml` made by `.ci/run` on a clean clone on 2026-12-22 (commit 391272a), which ended in `SIGNOFF PASS`. In that configuration the sensor and the comparator are simulated from their extracted layouts (capacitance only), and every other block from its schematic; the column Source says so for each row. signoff's own table labels the analog rows "on the schematic" in that run. The model's rows take their parameters only from block runs at the same corner, and model_vs_loop runs the loop deck beside them. The worst value over the corners is given, with the corner where it fell. The table is written by `python3 -m dip_led_current_sense.results` from that run's `spec/values.csv`.
 
 <!-- results: begin -->
 | Row | Figure | Limit | Worst value | At | Range | Status | Source |
@@ -63,7 +63,7 @@ The drawn core (sensor_front, sensor_output and hysteretic_comparator) is shown 
 
 ![Layout of the core](doc/plots/core_layout.png)
 
-The whole `.ci/run` of that clean clone took 690 s of wall time on 8 cores with nothing else running, against the aim of 30 minutes.
+The whole `.ci/run` of that clean clone took 630 s of wall time on 8 cores with nothing else running, against the aim of 30 minutes.
 
 ## 3. Commands
 
