@@ -17,7 +17,8 @@ CORNER  ?= tt
 PYTHON  ?= python3
 LOOP_RUN = build/signoff/dip_led_current_sense.sim.loop/spec/loop/$(CORNER)_vdd_5.0
 
-.PHONY: all rtl logic layout flow stimulus plot_tools loop sim mismatch delay_terms crossings records dimming signoff test check clean
+.PHONY: all rtl logic layout flow stimulus plot_tools loop sim mismatch delay_terms crossings records dimming \
+        board_cases signoff test check clean
 
 all: rtl
 
@@ -141,6 +142,15 @@ dimming: rtl layout plot_tools
 	$(PYTHON) -m dip_led_current_sense.dimming simulate build/dimming -j 3; \
 	$(PYTHON) -m dip_led_current_sense.dimming report build/dimming doc/dimming.rst doc/plots/dimming.png \
 	  --command "make dimming"
+
+# Outside CI. The DIM glitch and the VIN dips on the whole converter at tt,
+# three runs side by side on one core each. The report is written even
+# when a run fails, and then lists the failure and fails.
+board_cases: rtl layout
+	rm -rf build/board_cases
+	$(PYTHON) -m dip_led_current_sense.board_cases simulate build/board_cases -j 3; \
+	$(PYTHON) -m dip_led_current_sense.board_cases report build/board_cases doc/board_cases.rst \
+	  --command "make board_cases"
 
 # ------------------------------------------------------------
 # Checks
