@@ -20,7 +20,7 @@ vsense   VIN CS dc 0.21 pwl(0 0.19 5u 0.19 11.452u 0.23)
 * Sensor and its R4 load with M10 on
 * ------------------------------------------------------------
 xfront   VIN CS 0 VBN VBNC A D  sensor_front
-xoutput  VIN A D ISNS           sensor_output
+xoutput  VIN A D ISNS 0         sensor_output
 
 xr4_01 ISNS   r4_01  0 sky130_fd_pr__res_high_po w=3 l=18
 xr4_02 r4_01  r4_02  0 sky130_fd_pr__res_high_po w=3 l=18

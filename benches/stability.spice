@@ -22,7 +22,7 @@ rref     refsrc  REF  10k
 
 xbias    VIN  0     VBP  VBPC  VBN   VBNC                   bias_reference
 xfront   VIN  CS    0    VBN   VBNC  A     D                sensor_front
-xoutput  VIN  A     GATE ISNS                               sensor_output
+xoutput  VIN  A     GATE ISNS  0                            sensor_output
 cisns    ISNS 0     20f
 xcmp     VIN  0     VBP  VBPC  VBN   REF   ISNS  VIN  VIN  COMP  HYS  hysteretic_comparator
 

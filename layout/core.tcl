@@ -141,6 +141,7 @@ proc resistors {name count w l x y n_guard {size 2p85}} {
         top [expr {$y + $by2}] bottom [expr {$y + $by1}] \
         head_top [expr {$y + $hy2}] head_bottom [expr {$y + $hy1}] \
         ring_left [expr {$x + [lindex $ring 0] + 0.085}] \
+        ring_right [expr {$x + [lindex $ring 2] - 0.085}] \
         ring_bottom [expr {$y + [lindex $ring 1] + 0.085}] \
         ring_top [expr {$y + [lindex $ring 3] - 0.085}]]
 }
@@ -230,41 +231,137 @@ proc head {name k side id} {
     reach $id $x
 }
 
+# ------------------------------------------------------------
+# Tap straps
+# ------------------------------------------------------------
+# Every ring and bar carries metal1 over its whole length with an mcon
+# at each strap pitch, since the 0.17 um local interconnect of the kit's
+# rings is kohms from end to end. A side crossed by metal1 risers is cut
+# around them, and a metal2 strap over that side joins its pieces.
+set strap_pitch 0.5
+set strap_half  0.2
+
+# Contacts at pitch between a and b along one axis; returns the count
+proc contacts_along {axis fixed a b} {
+    set intervals [expr {int(floor(($b - $a - 0.17) / $::strap_pitch + 1e-6))}]
+    if {$intervals < 0} {return 0}
+    set start [expr {($a + $b) / 2.0 - $intervals * $::strap_pitch / 2.0}]
+    for {set k 0} {$k <= $intervals} {incr k} {
+        set p [snapped [expr {$start + $k * $::strap_pitch}]]
+        if {$axis eq "x"} {mcon $p $fixed} else {mcon $fixed $p}
+    }
+    return [expr {$intervals + 1}]
+}
+
+# Stretches of a to b left between the gaps, each {centre half}
+proc pieces {a b gaps} {
+    set result {}
+    set start $a
+    foreach gap [lsort -real -index 0 $gaps] {
+        lassign $gap centre half
+        set g1 [expr {$centre - $half}]
+        set g2 [expr {$centre + $half}]
+        if {$g2 <= $start || $g1 >= $b} {continue}
+        if {$g1 - $start >= 0.6} {lappend result [list $start $g1]}
+        set start [expr {max($start, $g2)}]
+    }
+    if {$b - $start >= 0.6} {lappend result [list $start $b]}
+    return $result
+}
+
+# One horizontal side of a ring; returns its contact count
+proc strap_side {x1 x2 y gaps} {
+    set h $::strap_half
+    set count 0
+    set stretches [pieces [expr {$x1 - $h}] [expr {$x2 + $h}] $gaps]
+    foreach stretch $stretches {
+        lassign $stretch a b
+        rect metal1 $a [expr {$y - $h}] $b [expr {$y + $h}]
+        incr count [contacts_along x $y [expr {max($a + 0.05, $x1 - 0.085)}] \
+            [expr {min($b - 0.05, $x2 + 0.085)}]]
+    }
+    if {[llength $stretches] > 1} {
+        rect metal2 [expr {$x1 - $h}] [expr {$y - $h}] [expr {$x2 + $h}] [expr {$y + $h}]
+        foreach stretch $stretches {
+            lassign $stretch a b
+            via1 [expr {($a + $b) / 2.0}] $y
+        }
+    }
+    return $count
+}
+
+# Whole ring on its centre lines; gaps is a dict of bottom and top cuts
+proc strap_ring {name x1 y1 x2 y2 {gaps {}}} {
+    set h $::strap_half
+    set count 0
+    foreach side {bottom top} y [list $y1 $y2] {
+        set cuts [expr {[dict exists $gaps $side] ? [dict get $gaps $side] : {}}]
+        incr count [strap_side $x1 $x2 $y $cuts]
+    }
+    foreach x [list $x1 $x2] {
+        rect metal1 [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+        incr count [contacts_along y $x [expr {$y1 + 0.4}] [expr {$y2 - 0.4}]]
+    }
+    puts "ring $name contacts $count"
+}
+
+proc strap_bar {name x y1 y2} {
+    set h $::strap_half
+    rect metal1 [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+    puts "bar $name contacts [contacts_along y $x [expr {$y1 + 0.4}] [expr {$y2 - 0.4}]]"
+}
+
+# Ring of a resistor row, cut where each head's riser leaves it
+proc strap_resistors {name {extra {}}} {
+    set device [dict get $::devices $name]
+    set cuts $extra
+    foreach centre [dict get $device centers] {lappend cuts [list $centre 0.3]}
+    dict with device {
+        strap_ring $name $ring_left $ring_bottom $ring_right $ring_top \
+            [dict create bottom $cuts top $cuts]
+    }
+}
+
 # Guard rings from the kit's well and tap procedures; the box gives
 # the centre lines of the ring.
-proc n_ring {x1 y1 x2 y2} {
+proc n_ring {name x1 y1 x2 y2 {gaps {}}} {
     at $x1 $y1 $x2 $y2
     sky130::mvnwell_draw
+    strap_ring $name $x1 $y1 $x2 $y2 $gaps
+    set ::last_ring [list $x1 $y1 $x2 $y2]
 }
 
 # The kit's substrate ring is 0.17 um of tap, whose thick-oxide marker
 # comes out 0.54 um wide against a 0.6 um minimum (hvi.1), so each side
 # is widened to 0.29 um of tap.
-proc p_ring {x1 y1 x2 y2} {
+proc p_ring {name x1 y1 x2 y2 {gaps {}}} {
     at $x1 $y1 $x2 $y2
     sky130::mvsubconn_guard_draw
     rect mvpsd [expr {$x1 - 0.145}] [expr {$y1 - 0.145}] [expr {$x2 + 0.145}] [expr {$y1 + 0.145}]
     rect mvpsd [expr {$x1 - 0.145}] [expr {$y2 - 0.145}] [expr {$x2 + 0.145}] [expr {$y2 + 0.145}]
     rect mvpsd [expr {$x1 - 0.145}] [expr {$y1 - 0.145}] [expr {$x1 + 0.145}] [expr {$y2 + 0.145}]
     rect mvpsd [expr {$x2 - 0.145}] [expr {$y1 - 0.145}] [expr {$x2 + 0.145}] [expr {$y2 + 0.145}]
+    strap_ring $name $x1 $y1 $x2 $y2 $gaps
+    set ::last_ring [list $x1 $y1 $x2 $y2]
 }
 
 # Vertical well tap across a ring, drawn as one side of the kit's ring
-proc n_bar {x y1 y2} {
+proc n_bar {name x y1 y2} {
     rect locali [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
     rect mvnsc [expr {$x - 0.085}] [expr {$y1 + 0.3}] [expr {$x + 0.085}] [expr {$y2 - 0.3}]
     rect mvnsd [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+    strap_bar $name $x $y1 $y2
 }
 
-proc p_bar {x y1 y2} {
+proc p_bar {name x y1 y2} {
     rect locali [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
     rect mvpsc [expr {$x - 0.085}] [expr {$y1 + 0.3}] [expr {$x + 0.085}] [expr {$y2 - 0.3}]
     rect mvpsd [expr {$x - 0.145}] $y1 [expr {$x + 0.145}] $y2
+    strap_bar $name $x $y1 $y2
 }
 
-# Ring (local interconnect) tied at x, y to a track
+# Strapped ring tied at x, y to a track
 proc tie {x y id} {
-    mcon $x $y
     riser $x $y [track_y $id]
     via1 $x [track_y $id]
     reach $id $x
@@ -311,10 +408,10 @@ proc quad {prefix x top w l a b dummy ring} {
     }
     set left  [expr {$x - $half - 1.4}]
     set right [expr {$x + 5 * $pitch + $gap + $half + 1.4}]
-    n_ring $left $bottom $right $top
+    n_ring ${prefix}_$ring $left $bottom $right $top
 
     # A central tap keeps every p-diffusion within 15 um of the well tap (LU.3).
-    n_bar [expr {$x + 2.5 * $pitch + $gap / 2.0}] $bottom $top
+    n_bar ${prefix}_bar [expr {$x + 2.5 * $pitch + $gap / 2.0}] $bottom $top
     tie [expr {$left + 0.6}] $bottom ${prefix}_s2_$ring
     return $bottom
 }
@@ -385,11 +482,12 @@ proc device_row {prefix x top groups {gate_order {}} {strip_order {}}} {
             set x [expr {$x + $dx2 + 0.06 + 2.0}]
         }
         set right [expr {$x - 2.0 + 1.4}]
-        ${kind}_ring $left $bottom $right $top
+        ${kind}_ring ${prefix}_$ring $left $bottom $right $top
 
         # A tap between every two devices keeps each diffusion within
         # 15 um of it (LU.2, LU.3), whatever the number of tracks.
-        foreach bar $bars {${kind}_bar $bar $bottom $top}
+        set k 0
+        foreach bar $bars {${kind}_bar ${prefix}_${ring}_bar[incr k] $bar $bottom $top}
         tie [expr {$left + 0.6}] $bottom ${prefix}_s_$ring
         set x [expr {$right + 3.0 + 1.4}]
     }
@@ -459,29 +557,48 @@ proc write_cell {} {
 }
 
 # ------------------------------------------------------------
-# sensor_output: M3, n-well on A
+# sensor_output: M3, n-well on A, substrate on GND
 # ------------------------------------------------------------
 start_cell sensor_output
 
 mos xm3 pfet_g5v0d10v5 25 2 2 0 0
-n_ring -3.8 -14.2 3.8 14.2
+set m3 [dict get $devices xm3]
+set m3_left  [expr {[lindex [dict get $m3 strips] 0] - 0.085 - 1.46}]
+set m3_right [expr {[lindex [dict get $m3 strips] end] + 0.085 + 1.46}]
+set m3_top   [expr {[dict get $m3 gy2] + 2.0}]
 
-track d    D    15.6
-track a    A    -15.6
-track isns ISNS -16.6
+track d    D    [expr {[dict get $m3 gy2] + 0.8}]
+track a    A    [expr {[dict get $m3 bottom] - 1.2}]
+track isns ISNS [expr {[dict get $m3 bottom] - 2.0}]
+set m3_bottom [expr {[track_y isns] - 0.8}]
 
 gate xm3 d
 sd   xm3 0 a
 sd   xm3 2 a
 sd   xm3 1 isns
-tie  -3.1 -14.2 a
+n_ring xm3_A $m3_left $m3_bottom $m3_right $m3_top
+tie  [expr {$m3_left + 0.6}] $m3_bottom a
 
-spine A    6.0
-spine ISNS 7.0
-spine D    8.0
-spine VIN  9.0 -16.6 15.6
+# Substrate ring
+# The GND spine runs down the ring's left side, tied at every 2 um.
+set sub_left   [expr {$m3_left - 1.6}]
+set sub_bottom [expr {$m3_bottom - 1.6}]
+set sub_top    [expr {$m3_top + 1.6}]
+p_ring xm3_GND $sub_left $sub_bottom [expr {$m3_right + 1.6}] $sub_top
+for {set y [expr {$sub_bottom + 1.0}]} {$y < $sub_top - 0.5} {set y [expr {$y + 2.0}]} {
+    via1 $sub_left $y
+    via2 $sub_left $y
+}
 
-finish_cell {VIN A D ISNS}
+set x [expr {$m3_right + 3.6}]
+foreach net {A ISNS D} {
+    spine $net $x
+    set x [expr {$x + 1.0}]
+}
+spine VIN $x $sub_bottom $sub_top
+spine GND $sub_left $sub_bottom $sub_top
+
+finish_cell {VIN A D ISNS GND}
 write_cell
 
 # ------------------------------------------------------------
@@ -537,6 +654,7 @@ head xr12 [lindex $r1 end] $r1_end a_r
 head xr12 [lindex $r2 end] $r2_end b_r
 tie [expr {[lindex [dict get $devices xr12 centers] 0] + 1.74}] \
     [dict get $devices xr12 ring_bottom] vin_rb
+strap_resistors xr12
 
 # M1/M2 quad
 # A = M1 (diode), B = M2
@@ -609,6 +727,7 @@ head xr45 1 bottom isns_rb
 head xr45 21 $r_end [expr {$r_end eq "top" ? "gnd_rt" : "gnd_rb"}]
 tie [expr {[lindex [dict get $devices xr45 centers] 0] + 1.74}] \
     [dict get $devices xr45 ring_bottom] gnd_rb
+strap_resistors xr45
 
 # Stage-1 input pair
 # xp1s (A) and xp1r (B) as four 25/4 units each
@@ -709,6 +828,7 @@ set rg_end [string_of xrg {0 1 2 3 4} $rg_join_top $rg_join_bottom rg \
 head xrg 0 bottom xh_s_gain_out
 head xrg 4 $rg_end xg_g_trip_ref
 tie [dict get $devices xrg ring_left] [dict get $devices xrg ring_bottom] xh_s_GND
+strap_resistors xrg
 
 # ------------------------------------------------------------
 # Stage-1 loads, select logic and M10

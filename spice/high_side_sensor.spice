@@ -7,7 +7,7 @@
 
 .subckt high_side_sensor VIN CS GND VBN VBNC ISNS
 xfront   VIN CS GND VBN VBNC A D  sensor_front
-xoutput  VIN A D ISNS             sensor_output
+xoutput  VIN A D ISNS GND         sensor_output
 
 * wire loads
 cvin   VIN   GND  10f

@@ -2,7 +2,7 @@
 * sensor_output.spice  sensor output device M3
 * ------------------------------------------------------------
 
-.subckt sensor_output VIN A D ISNS
+.subckt sensor_output VIN A D ISNS GND
 * The n-well is tied to A, not VIN. At 5 V across the device, the
 * ff models give an impact-ionization current near half the drain
 * current, and with the well on A it is drawn through R1 and regulated.
