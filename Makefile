@@ -17,7 +17,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 LOOP_RUN = build/signoff/dip_led_current_sense.sim.loop/spec/loop/$(CORNER)_vdd_5.0
 
-.PHONY: all rtl logic layout flow stimulus plot_tools loop sim mismatch delay_terms crossings records dimming signoff test check clean
+.PHONY: all rtl logic layout m10_loop flow stimulus plot_tools loop sim mismatch delay_terms crossings records dimming signoff test check clean
 
 all: rtl
 
@@ -66,6 +66,15 @@ layout:
 	@for cell in $(LAYOUT_CELLS); do \
 	  test -s build/layout/$$cell.gds || { echo "layout: $$cell.gds not written, see build/layout/core.log"; exit 1; }; \
 	done
+
+# Outside CI. M10's loop resistance, MID side and ground side, from an
+# RC extraction of the comparator (about 30 s).
+m10_loop: layout
+	mkdir -p build/rc
+	cd build/rc && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/comparator_rc.tcl \
+	  < /dev/null > comparator_rc.log 2>&1
+	test -s build/rc/comparator_rc.spice
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) layout/loop_resistance.py build/rc/comparator_rc.spice
 
 # ------------------------------------------------------------
 # Controller through the stock OpenROAD flow

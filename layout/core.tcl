@@ -727,7 +727,46 @@ head xr45 1 bottom isns_rb
 head xr45 21 $r_end [expr {$r_end eq "top" ? "gnd_rt" : "gnd_rb"}]
 tie [expr {[lindex [dict get $devices xr45 centers] 0] + 1.74}] \
     [dict get $devices xr45 ring_bottom] gnd_rb
-strap_resistors xr45
+
+# M10 beside R5
+# M10 stands over R5's top head on MID, between R4's last head and R5's
+# head on GND, and its dummy over the MID join, in their own substrate
+# ring. Wide metal1 runs straight down from M10's drain to the MID head
+# and from its sources, along the ring, to the GND head, so the loop
+# through M10 holds no via and no spine.
+set centers [dict get $devices xr45 centers]
+set mid_x [lindex $centers 20]
+set gnd_x [lindex $centers 21]
+set head_y [expr {[dict get $devices xr45 head_top] - 0.3}]
+set m10_ring_bottom [expr {[track_y gnd_rt] + 1.0}]
+set cell [mos_cell nfet_g5v0d10v5 14 0.5 2]
+lassign [lindex [dict get $shapes $cell] 0] - m10_diff_bottom
+set m10_y [expr {$m10_ring_bottom + 1.5 - $m10_diff_bottom}]
+mos xm10  nfet_g5v0d10v5 14 0.5 2 $mid_x $m10_y
+mos xm10d nfet_g5v0d10v5 14 0.5 1 [expr {[lindex $centers 19] + 1.0}] $m10_y
+
+set m10_gate_top [dict get $devices xm10 gy2]
+track m10_hys  HYS   [expr {$m10_gate_top + 0.8}]
+track m10_hysb hys_b [expr {$m10_gate_top + 1.6}]
+gate xm10  m10_hys
+gate xm10d m10_hysb
+sd   xm10d 0 rc18
+sd   xm10d 1 rc18
+
+set m10_bottom [expr {[dict get $devices xm10 bottom] + 0.3}]
+rect metal1 [expr {$mid_x - 0.25}] $head_y [expr {$mid_x + 0.25}] $m10_bottom
+rect metal1 [expr {$gnd_x - 0.25}] $head_y [expr {$gnd_x + 0.25}] $m10_ring_bottom
+rect metal1 [expr {$mid_x + 0.55}] [expr {$m10_ring_bottom - 0.4}] \
+    [expr {$gnd_x + 0.25}] [expr {$m10_ring_bottom + 0.4}]
+foreach k {0 2} {
+    set x [lindex [dict get $devices xm10 strips] $k]
+    rect metal1 [expr {$x - 0.13}] $m10_ring_bottom [expr {$x + 0.13}] $m10_bottom
+}
+set m10_cuts [list [list $mid_x 0.55]]
+foreach x [dict get $devices xm10d strips] {lappend m10_cuts [list $x 0.3]}
+p_ring xm10_GND [expr {[lindex [dict get $devices xm10d strips] 0] - 1.9}] $m10_ring_bottom \
+    [expr {$gnd_x + 1.0}] [expr {$m10_gate_top + 2.8}] [dict create bottom $m10_cuts]
+strap_resistors xr45 [list [list $mid_x 0.45] [list $gnd_x 0.45]]
 
 # Stage-1 input pair
 # xp1s (A) and xp1r (B) as four 25/4 units each
@@ -831,9 +870,8 @@ tie [dict get $devices xrg ring_left] [dict get $devices xrg ring_bottom] xh_s_G
 strap_resistors xrg
 
 # ------------------------------------------------------------
-# Stage-1 loads, select logic and M10
+# Stage-1 loads and select logic
 # ------------------------------------------------------------
-# M10 is two 14 um fingers around MID, beside its half-size dummy.
 set bottom [device_row xl $c_x [expr {$bottom - 3.0}] {
     {p GND {
         {xn1s  nfet_g5v0d10v5 4     10  1 {pre_sense  GND       pre_sense}}
@@ -846,8 +884,6 @@ set bottom [device_row xl $c_x [expr {$bottom - 3.0}] {
         {xn9a  nfet_g5v0d10v5 1      4  1 {sel_force  HYS       nand9}}
         {xn9b  nfet_g5v0d10v5 1      4  1 {sel_comp   nand9     GND}}
         {xn10  nfet_g5v0d10v5 0.5    4  1 {HYS        GND       hys_b}}
-        {xm10  nfet_g5v0d10v5 14   0.5  2 {HYS        GND       MID GND}}
-        {xm10d nfet_g5v0d10v5 14   0.5  1 {hys_b      MID       MID}}
     }}
 }]
 
@@ -870,14 +906,18 @@ spine dec_out  [expr {$chain_x + 1.5}]
 spine comp_b   [expr {$chain_x + 2.5}]
 
 # Spines
-# The ports come first. The inner spines keep the gain node and the
+# The preamplifier's outputs stand side by side between the GND and VBP
+# spines, so that an edge on a spine couples onto both alike or onto
+# neither. The hys_b spine beside pre_ref put 8.3 fF on it against
+# 0.3 fF on pre_sense. The other spines keep the gain node and the
 # replica between static nets, and the chain's fast nodes beside nets
 # that move the same way at a trip, as in the gain rows.
 set ports {VIN GND VBP VBPC VBN REF ISNS FORCE_EN FORCE_VAL COMP HYS}
 set x -1e9
 dict for {id t} $tracks {set x [expr {max($x, [dict get $t x2])}]}
-spines_from [expr {$x + 3.0}] [list {*}$ports tail1 MID force_en_b trip_ref sel_force \
-    gain_out dec_out comp_b sel_comp hys_b pre_ref pre_sense gain_mir gain_inv dec_mirror]
+spines_from [expr {$x + 3.0}] [list VIN GND pre_sense pre_ref VBP VBPC VBN REF ISNS \
+    FORCE_EN FORCE_VAL COMP HYS tail1 force_en_b trip_ref sel_force gain_out dec_out comp_b \
+    sel_comp hys_b gain_mir gain_inv dec_mirror]
 
 finish_cell $ports
 write_cell
