@@ -34,7 +34,7 @@ proc square {x y half} {
 proc via1 {x y} {square $x $y 0.13; sky130::via1_draw}
 proc via2 {x y} {square $x $y 0.14; sky130::via2_draw}
 proc via3 {x y} {square $x $y 0.16; sky130::via3_draw}
-proc mcon {x y} {square $x $y 0.085; sky130::mcon_draw}
+proc mcon {x y {dir default}} {square $x $y 0.085; sky130::mcon_draw $dir}
 
 # m1 wire of via width between two heights at one x
 proc riser {x y1 y2} {
@@ -237,9 +237,13 @@ proc head {name k side id} {
 # Every ring and bar carries metal1 over its whole length with an mcon
 # at each strap pitch, since the 0.17 um local interconnect of the kit's
 # rings is kohms from end to end. A side crossed by metal1 risers is cut
-# around them, and a metal2 strap over that side joins its pieces.
+# around them, and a metal2 strap over that side joins its pieces. The
+# vertical sides and bars, which the tracks cross, are kept to the
+# minimum metal1 over an mcon, since each crossing adds to the track's
+# load.
 set strap_pitch 0.5
 set strap_half  0.2
+set strap_narrow 0.115
 
 # Contacts at pitch between a and b along one axis; returns the count
 proc contacts_along {axis fixed a b} {
@@ -248,7 +252,7 @@ proc contacts_along {axis fixed a b} {
     set start [expr {($a + $b) / 2.0 - $intervals * $::strap_pitch / 2.0}]
     for {set k 0} {$k <= $intervals} {incr k} {
         set p [snapped [expr {$start + $k * $::strap_pitch}]]
-        if {$axis eq "x"} {mcon $p $fixed} else {mcon $fixed $p}
+        if {$axis eq "x"} {mcon $p $fixed} else {mcon $fixed $p vert}
     }
     return [expr {$intervals + 1}]
 }
@@ -298,6 +302,7 @@ proc strap_ring {name x1 y1 x2 y2 {gaps {}}} {
         set cuts [expr {[dict exists $gaps $side] ? [dict get $gaps $side] : {}}]
         incr count [strap_side $x1 $x2 $y $cuts]
     }
+    set h $::strap_narrow
     foreach x [list $x1 $x2] {
         rect metal1 [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
         incr count [contacts_along y $x [expr {$y1 + 0.4}] [expr {$y2 - 0.4}]]
@@ -306,7 +311,7 @@ proc strap_ring {name x1 y1 x2 y2 {gaps {}}} {
 }
 
 proc strap_bar {name x y1 y2} {
-    set h $::strap_half
+    set h $::strap_narrow
     rect metal1 [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
     puts "bar $name contacts [contacts_along y $x [expr {$y1 + 0.4}] [expr {$y2 - 0.4}]]"
 }
