@@ -373,8 +373,10 @@ The core (sensor_front, sensor_output and hysteretic_comparator) is drawn by
 one Magic Tcl script from the PDK's device generators (``make layout``). M1/M2
 and the comparator's input pair are common-centroid quads with dummies, and
 R1, R2, R4 and R5 are rows of equal 3 um res_high_po segments with dummies,
-placed so that the rows line up. The drawn core passes DRC and LVS in the
-analog sign-off configuration.
+placed so that the rows line up. Every tap ring and tap bar is strapped in
+metal1 with an mcon every 0.5 um, and sensor_output has its own substrate ring
+on GND. M10 and its dummy stand over R5's heads, joined to them by metal1
+alone. The drawn core passes DRC and LVS in the analog sign-off configuration.
 
 .. image:: plots/core_layout.png
 
