@@ -472,3 +472,124 @@ turn-off 145.4 us into the run at tt and VIN 5.5 V; with a 10 ns cap the
 stall moved to the end of the drain at ff, -40 C and VIN 5.5 V, where the
 inductor current reaches zero with both diodes off. With a 5 ns cap every
 run of make dimming finished (commit 9ac602a).
+
+56. Tap rings reached through one contact
+=========================================
+
+The kit's guard rings and the core's tap bars carried their licons under a
+0.17 um strip of local interconnect, and each reached metal1 through the one
+mcon of its tie, so the far side of a ring stood kohms from its net.
+sensor_output extracted with its substrate tied to nothing. Every ring and bar
+now carries metal1 over its whole length with an mcon every 0.5 um. Where the
+risers of resistor heads or of M10 cross a ring, the metal1 of that side is
+cut around each riser, and a metal2 strap over the side joins the pieces
+through a via1 each. sensor_output has a substrate ring of its own around M3's
+well, with the GND spine over its left side, and GND is the cell's fifth port.
+
+``make layout`` writes the mcon count of each ring and bar to
+build/layout/core.log. The counts at commit 7ac978d are listed below.
+
+=================  ==============================  ===========================
+Cell               Ring                            mcons
+=================  ==============================  ===========================
+sensor_output      xm3_A (n-well of M3)            150
+sensor_output      xm3_GND (substrate)             174
+sensor_front       xr12 (R1/R2 row)                576
+sensor_front       xq_VIN (M1/M2 quad)             416, bar 130
+sensor_front       xs_GND (sinks)                  458, 5 bars of 28
+comparator         xr45 (R4/R5 row)                364
+comparator         xm10_GND (M10 and dummy)        104
+comparator         xi_VIN (input quad)             416, bar 130
+comparator         xf_VIN (tail and select)        316, 9 bars of 51
+comparator         xg_VIN (gain p row)             422, 10 bars of 79
+comparator         xg_tail2 (stage-2 pair)         214, bar 79
+comparator         xh_GND (gain n row)             448, 12 bars of 50
+comparator         xrg (gain shunt)                222
+comparator         xl_GND (loads and select)       334, 9 bars of 44
+=================  ==============================  ===========================
+
+The first straps were 0.4 um wide on every side. In the C extraction they
+added about 2 fF to GND or VIN on each node of the output chain, where its
+tracks cross the bars and ring sides (dec_out 24.7 to 27.9 fF, gain_out 45.4
+to 47.7 fF). The vertical sides and the bars, which the tracks cross, now hold
+the minimum metal1 over an mcon (0.23 um), which took back about 0.4 fF a
+node. Standing the outer tracks of each row 1.6 um off the ring instead of
+1.2 um changed no node by more than 1 fF, and was not kept.
+
+57. M10's loop through the spines
+=================================
+
+M10 and its dummy stood at the end of the stage-1 load row, so the loop from
+R5 through M10 ran on the MID and GND spines. M10 now stands over R5's top
+head on MID and its dummy over the MID join, in a substrate ring of their own
+above the R4/R5 row. A 0.5 um metal1 strap runs from the MID head straight
+into M10's drain, and M10's sources reach R5's GND head through the ring's
+bottom side and a second 0.5 um strap, with no via in either path. MID has no
+spine any more.
+
+The loop resistance is taken from an RC extraction of the comparator outside
+CI by ``make m10_loop``. layout/comparator_rc.tcl runs Magic's extresist on
+the flattened cell, and layout/loop_resistance.py solves the wiring network
+between M10's drain terminals and R5's MID head (MID side) and between M10's
+source terminals and R5's GND head (ground side). The results are compared
+below with M10's own budget of 95 ohm.
+
+==========================================  ========  ===========  ========
+Layout                                      MID side  Ground side  Loop
+==========================================  ========  ===========  ========
+M10 in the load row, rings strapped         82.3 ohm  60.5 ohm     142.8 ohm
+M10 over R5, commit 7ac978d                 14.0 ohm  11.9 ohm     25.9 ohm
+==========================================  ========  ===========  ========
+
+The first row was run at commit a74087e and agrees with the 82 and 62 ohm of
+the design review. Most of what is left lies in M10's own 14 um drain and
+source strips. The first placement looked up the new device's shape in the
+same command that generated it. Tcl substitutes the shape table before the
+call, so the lookup failed and the script stopped before it wrote the
+comparator. The device is now generated in a command of its own.
+
+58. Switching spine beside one preamplifier output
+==================================================
+
+The pre_sense and pre_ref spines stood at the end of the comparator's spines,
+with hys_b beside pre_ref. They now stand side by side between the GND and VBP
+spines, so that any edge couples onto both alike. The coupling onto the two
+outputs is given below from the C extraction (``signoff extract`` of
+hysteretic_comparator), before at commit 270fc32 and after at commit 7ac978d.
+
+=========  ===================  ===================  ==================  ==================
+Net        pre_sense, before    pre_ref, before      pre_sense, after    pre_ref, after
+=========  ===================  ===================  ==================  ==================
+hys_b      0.27 fF              8.27 fF              0.13 fF             0.26 fF
+HYS        0.30 fF              0.30 fF              0.26 fF             0.28 fF
+COMP       0.13 fF              0.14 fF              0.26 fF             0.31 fF
+=========  ===================  ===================  ==================  ==================
+
+The totals are 110.2 fF on pre_sense and 104.8 fF on pre_ref (117.6 and
+117.5 fF before). The difference is to static or slow nets. pre_sense has
+15.8 fF to tail1 and 32.4 fF to GND, and pre_ref has 10.5 fF to FORCE_EN and
+force_en_b, which move only in test mode. At tt on the extracted core the
+testmode bench gave a trip match of 0.0022 mV and a hysteresis of 19.72 mV
+(commit 75ef954), and the trip bench's 30 mismatch samples gave an offset
+sigma of 1.246 mV (commit 75ef954), against 0.0022 mV and 1.207 mV in the CI
+run at commit 391272a.
+
+59. Trip delays on the strapped core
+====================================
+
+The delay bench at ss_cold and VIN 4.5 V on the extracted core gave the
+figures below. The first row was run on a scratch copy of commit 270fc32.
+
+==========================================  ==========  ============
+Layout                                      td_ns       td_low_ns
+==========================================  ==========  ============
+Before the straps, commit 270fc32           128.25      139.11
+0.4 um straps, M10 over R5, commit 75ef954  135.21      142.82
+Narrow vertical straps, commit 7ac978d      133.71      142.13
+==========================================  ==========  ============
+
+Both rows hold (at most 200 and 150 ns), but the lower trip has lost 3.0 ns of
+its margin and the upper one 5.5 ns. The largest changes in the extraction are
+on HYS (57.4 to 71.5 fF) and hys_b (40.9 to 47.8 fF), whose gate load now
+reaches the top of the cell, and about 2 fF on each node of the output chain.
+Which of them costs the delay was not isolated.

@@ -88,7 +88,7 @@ The sign-off command `signoff` is required. It judges every bench against the sp
 | `spice/` | one subcircuit a file, and the analog top `led_current_sense` |
 | `rtl/` | the test controller |
 | `flow/` | the controller's flow configuration, constraints and report script |
-| `layout/` | the Magic script of the drawn core |
+| `layout/` | the Magic script of the drawn core, its picture, and the RC extraction of M10's loop (`make m10_loop`, outside CI) |
 | `benches/` | the sign-off decks, the board parts and the controller's cosimulation |
 | `dip_led_current_sense/` | the loop model and its block runs, the production tester, waveform measurements, the test-code generator, the records, dimming and mismatch reports, and the results tables |
 | `signoff/` | the sign-off configuration, the locked limits and the open list |
