@@ -571,8 +571,8 @@ The totals are 110.2 fF on pre_sense and 104.8 fF on pre_ref (117.6 and
 force_en_b, which move only in test mode. At tt on the extracted core the
 testmode bench gave a trip match of 0.0022 mV and a hysteresis of 19.72 mV
 (commit 75ef954), and the trip bench's 30 mismatch samples gave an offset
-sigma of 1.246 mV (commit 75ef954), against 0.0022 mV and 1.207 mV in the CI
-run at commit 391272a.
+sigma of 1.246 mV (commits 75ef954 and 7ac978d alike), against 0.0022 mV and
+1.207 mV in the CI run at commit 391272a.
 
 59. Trip delays on the strapped core
 ====================================
