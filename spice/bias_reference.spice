@@ -95,15 +95,18 @@ xmp_vbpc     VBPC      VBPC   VIN       VIN  sky130_fd_pr__pfet_g5v0d10v5 w=0.6 
 * Start-up
 * ------------------------------------------------------------
 
-* The kick capacitor lifts kick with VIN at power-up, and the kick
-* devices pull the PMOS gate and VBPC down. Once the core runs, xmn_run
-* holds kick at GND with no current. A stopped core lets the leakage of
-* xmp_leak recharge kick, so the core cannot rest at zero.
-xc_kick      kick      VIN    sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xmp_leak     kick      VIN    VIN       VIN  sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ off, leakage only
-xmn_run      kick      ngate  GND       GND  sky130_fd_pr__nfet_g5v0d10v5 w=4   l=2  ad=1.16 as=1.16 pd=8.58  ps=8.58   $ 0.25 uA once running
-xms_pgate    pgate     kick   GND       GND  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42  ps=1.42
-xms_vbpc     VBPC      kick   GND       GND  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42  ps=1.42
+* xmn_sense copies the left NMOS current out of start. With the core at
+* zero, the chain lifts start and the pull devices drag pgate and VBPC
+* down. Once the core runs, xmn_sense holds start within millivolts of GND,
+* so the pull devices carry no current and the chain's subthreshold current
+* (72 nA at ff, -40 C, 5.5 V) is the only cost.
+xmp_chain_a  chain_a   chain_a  VIN      VIN  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ three diodes keep the chain subthreshold at 5.5 V
+xmp_chain_b  chain_b   chain_b  chain_a  VIN  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmp_chain_c  chain_c   chain_c  chain_b  VIN  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmp_chain_d  start     GND      chain_c  VIN  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmn_sense    start     ngate    GND      GND  sky130_fd_pr__nfet_g5v0d10v5 w=40   l=2  ad=11.6 as=11.6 pd=80.58 ps=80.58  $ unit copy, 30 times the chain at 1 % of nominal
+xms_pgate    pgate     start    GND      GND  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4  ad=0.12 as=0.12 pd=1.42 ps=1.42
+xms_vbpc     VBPC      start    GND      GND  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4  ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------
 * Wire loads
