@@ -64,7 +64,7 @@ print bias_ua
 * switch driver's output stage 53 us into the run at ff_cold and 5.5 V,
 * and with 10 ns and 5 ns steps it stalled 43.8 us and 53.4 us into the
 * run at ff, -40 C and 5.5 V with low passives.
-tran 20n 60u 0 2n
+tran 20n 60u 0 1n
 let bias_error = abs(i(vmonitor)/$bias_final - 1)
 meas tran bias_at_50 find i(vmonitor) at=50u
 let bias_err_pct = abs(bias_at_50/$bias_final - 1)*100

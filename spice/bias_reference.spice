@@ -95,16 +95,18 @@ xmp_vbpc     VBPC      VBPC   VIN       VIN  sky130_fd_pr__pfet_g5v0d10v5 w=0.6 
 * Start-up
 * ------------------------------------------------------------
 
-* xmn_sense copies the left NMOS current out of start. With the core at
-* zero, the chain lifts start and the pull devices drag pgate and VBPC
-* down. Once the core runs, xmn_sense holds start within millivolts of GND,
-* so the pull devices carry no current and the chain's subthreshold current
-* (72 nA at ff, -40 C, 5.5 V) is the only cost.
+* The sense pair copies a tenth of the left NMOS current out of start,
+* cascoded by ncas, which sits at GND with the core stopped. With the core
+* at zero, the chain lifts start and the pull devices drag pgate and VBPC
+* down, from VIN 2.3 V up on a slow ramp. Once the core runs, the sense pair
+* holds start within millivolts of GND, so the pull devices carry no
+* current and the chain's subthreshold current is the only cost, 14 nA at ff, 105 C, 5.5 V.
 xmp_chain_a  chain_a   chain_a  VIN      VIN  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ three diodes keep the chain subthreshold at 5.5 V
 xmp_chain_b  chain_b   chain_b  chain_a  VIN  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmp_chain_c  chain_c   chain_c  chain_b  VIN  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmp_chain_d  start     GND      chain_c  VIN  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmn_sense    start     ngate    GND      GND  sky130_fd_pr__nfet_g5v0d10v5 w=40   l=2  ad=11.6 as=11.6 pd=80.58 ps=80.58  $ unit copy, 30 times the chain at 1 % of nominal
+xmn_sense    start     ncas     sense_m  GND  sky130_fd_pr__nfet_g5v0d10v5 w=4    l=2  ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 0.25 uA, three times the chain at its worst
+xmn_sense_b  sense_m   ngate    GND      GND  sky130_fd_pr__nfet_g5v0d10v5 w=4    l=2  ad=1.16 as=1.16 pd=8.58 ps=8.58  $ a small copy leaks little into start at zero
 xms_pgate    pgate     start    GND      GND  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4  ad=0.12 as=0.12 pd=1.42 ps=1.42
 xms_vbpc     VBPC      start    GND      GND  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4  ad=0.12 as=0.12 pd=1.42 ps=1.42
 

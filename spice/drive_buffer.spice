@@ -2,16 +2,19 @@
 * drive_buffer.spice  gated DRV buffer into the switch driver
 * ------------------------------------------------------------
 
-.subckt drive_buffer VIN GND COMP DRV_EN DRV
+.subckt drive_buffer VIN GND COMP DRV_EN VIN_OK DRV
 
 * ------------------------------------------------------------
 * Gate
 * ------------------------------------------------------------
 * COMP takes the NMOS next to the output, because it is the late input.
-xmp_gate_comp   gated   COMP   VIN       VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp_gate_enable gated   DRV_EN VIN       VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_gate_comp   gated   COMP   gate_mid  GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series pair
-xmn_gate_enable gate_mid DRV_EN GND      GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series pair
+* VIN_OK and DRV_EN are static while COMP switches.
+xmp_gate_comp   gated    COMP   VIN      VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp_gate_enable gated    DRV_EN VIN      VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp_gate_vin_ok gated    VIN_OK VIN      VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_gate_comp   gated    COMP   gate_mid GND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ stack of three, 1.5 times wider
+xmn_gate_enable gate_mid DRV_EN gate_low GND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmn_gate_vin_ok gate_low VIN_OK GND      GND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * ------------------------------------------------------------
 * Inverter chain
@@ -28,6 +31,7 @@ xmn_out    DRV    second GND GND sky130_fd_pr__nfet_g5v0d10v5 w=14   l=0.5 ad=4.
 * ------------------------------------------------------------
 cwire_comp   COMP   GND 10f
 cwire_enable DRV_EN GND 10f
+cwire_vin_ok VIN_OK GND 10f
 cwire_drv    DRV    GND 20f
 
 .ends drive_buffer

@@ -6,6 +6,7 @@
 * bias and supply watch
 xbias    VIN GND VBP VBPC VBN VBNC             bias_reference
 xmonitor VIN VDD18 GND VBP VDD18_OK            logic_supply_monitor
+xlockout VIN GND REF VBP VBPC VIN_OK           vin_monitor
 
 * sense path
 xsensor  VIN CS GND VBN VBNC ISNS              high_side_sensor
@@ -19,7 +20,7 @@ xshift_force_val VIN VDD18 GND VDD18_OK FORCE_VAL FORCE_VAL_HV level_shifter
 xshift_sel       VIN VDD18 GND VDD18_OK SEL       SEL_HV       level_shifter
 
 * outputs
-xdrive   VIN GND COMP DRV_EN_HV DRV            drive_buffer
+xdrive   VIN GND COMP DRV_EN_HV VIN_OK DRV     drive_buffer
 xmux     VIN VDD18 GND COMP HYS SEL_HV TESTOUT test_mux
 
 * estimated wiring to the drawn comparator
