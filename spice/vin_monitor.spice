@@ -31,7 +31,7 @@ xr_mid_04    mid_03     mid_04     GND  sky130_fd_pr__res_high_po w=0.35 l=270
 xr_mid_05    mid_04     mid_05     GND  sky130_fd_pr__res_high_po w=0.35 l=270
 xr_mid_06    mid_05     tap        GND  sky130_fd_pr__res_high_po w=0.35 l=270
 xr_bottom    tap        hys        GND  sky130_fd_pr__res_high_po w=0.35 l=270
-xr_hys       hys        GND        GND  sky130_fd_pr__res_high_po w=0.35 l=22.5  $ one twelfth of a segment, 0.3 V of hysteresis
+xr_hys       hys        GND        GND  sky130_fd_pr__res_high_po w=0.35 l=19.5  $ 0.3 V of hysteresis with the switch and the comparator
 xmn_hys_short hys      ok_b     GND      GND  sky130_fd_pr__nfet_g5v0d10v5 w=4    l=1  ad=1.16 as=1.16 pd=8.58  ps=8.58   $ 0.8 kohm against the 23 kohm segment
 
 * ------------------------------------------------------------
