@@ -89,7 +89,7 @@ xmn_vbnc_b   vbnc_mid  VBNC   GND       GND  sky130_fd_pr__nfet_g5v0d10v5 w=0.42
 
 xmn_vbpc     vbpc_n    ngate  GND       GND  sky130_fd_pr__nfet_g5v0d10v5 w=20  l=2  ad=5.8  as=5.8  pd=40.58 ps=40.58  $ 1.25 uA feed
 xmnc_vbpc    VBPC      ncas   vbpc_n    GND  sky130_fd_pr__nfet_g5v0d10v5 w=20  l=2  ad=5.8  as=5.8  pd=40.58 ps=40.58
-xmp_vbpc     VBPC      VBPC   VIN       VIN  sky130_fd_pr__pfet_g5v0d10v5 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78  ps=1.78   $ weak diode
+xmp_vbpc     VBPC      VBPC   VIN       VIN  sky130_fd_pr__pfet_g5v0d10v5 w=0.7 l=20 ad=0.20 as=0.20 pd=1.98  ps=1.98   $ weak diode, 138 mV or more over VDSAT in the core pair and its cascode
 
 * ------------------------------------------------------------
 * Start-up
