@@ -472,3 +472,99 @@ turn-off 145.4 us into the run at tt and VIN 5.5 V; with a 10 ns cap the
 stall moved to the end of the drain at ff, -40 C and VIN 5.5 V, where the
 inductor current reaches zero with both diodes off. With a 5 ns cap every
 run of make dimming finished (commit 9ac602a).
+
+42. Restart of a stopped reference
+==================================
+
+The kick-capacitor start-up lifted its node only on a VIN edge. With the core
+stopped and VIN static, the node was held by the leakage of xmp_leak against
+xmn_run, so whether the core restarted depended on the solver's gmin. The
+restart bench holds ngate and ncas at GND through the operating point, lets
+them go at t = 0 with VIN static and gmin at 1e-15, and compares the reference
+current with an operating point solved without the hold. With the kick
+start-up (the planted fault startup_leakage_kick, tt) the running point was
+10.23 uA and the current was still at zero after 40 us, so the bench gave no
+figure.
+
+The start-up now senses the core's own current. A tenth of the left NMOS
+current, cascoded by ncas, is drawn out of the node start, which a chain of
+three PMOS diodes and one grounded-gate PMOS lifts from VIN. With the core at
+zero, start rises and two small NMOS pull pgate and VBPC down. Once the core
+runs, start sits within 2.3 mV of GND, the pull devices carry 0.5 pA at most,
+and the chain's subthreshold current is the only cost, 13.7 nA at ff, 105 C,
+5.5 V and under 1 nA at the other corners of the lock (operating point of the
+reference alone, gmin 1e-15, commit 13d2d8c). Six grounded-gate devices of
+the same size in series drew 1.47 uA at ff, -40 C, 5.5 V in a dc run of the
+chain alone, so the diodes are what keeps the cost down. The restart bench
+gives restart_us of 0.86 to 3.50 us over the corners of the lock, the longest
+at ff_cold (commit 13d2d8c).
+
+43. Start-up on a slow VIN ramp
+===============================
+
+The first sense device was a full copy of the left NMOS (w = 40 um). At zero
+current its subthreshold current into start outweighed the chain, which is
+weak at low VIN, so on a 10 mV/us ramp the reference reached 5 uA only at VIN
+3.78 V (tt, reference and lockout alone, transient with gmin 1e-15). The
+lockout then opened at 3.79 V with REF at 0 V, because the floor had no bias
+below that. A sense device of a tenth the width, cascoded by ncas (which is at
+GND while the core is stopped), brought the 5 uA point down to 2.11 V at tt,
+2.26 V at ss, -40 C and 2.05 V at ff, 105 C in the same run, and the lockout
+floor to 2.05 to 2.93 V over the corners in the uvlo bench.
+
+44. Start-up bench stall at ff, -40 C, 5.5 V
+============================================
+
+With the new start-up and the lockout, the start-up bench at ff_cold stopped
+with a time step too small 42.6 us into the run at VIN 5.5 V (node
+vsel#branch), so startup_bias_current had no figure. As in note 38, the step
+is now held to 1 ns, and the run gave 7.33 uA.
+
+45. Headroom of the reference's cascodes
+========================================
+
+The PMOS cascode on the mirror's diode side (xmpc_right) stood 16 mV above
+VDSAT at ss, 105 C and 53 mV at ff, 105 C, because VBPC comes from a weak
+diode whose gate-source voltage rises faster with temperature than the core's.
+A diode of w = 1.2 um moved VBPC so far up that the mirror pair went into
+triode at every corner (38 to 58 mV under VDSAT). With w = 0.7 um both hold.
+The table below gives VDS less VDSAT in mV at the operating point of the
+reference alone with a unit load on VBP and VBPC (gmin 1e-15, commit
+13d2d8c). The reference current at the same points was 7.33 to 15.82 uA.
+
+=============  =====  =======  ======  =======  ======
+Device            tt  ss_cold  ss_hot  ff_cold  ff_hot
+=============  =====  =======  ======  =======  ======
+xmpc_right       547      855     172      811     183
+xmp_right        256      169     438      138     359
+xmnc_left        485      654     350      598     295
+xmn_left         182      146     218      151     222
+xmn_right_a      122       97     147      103     151
+xmpc_vbp_a       571      884     183      847     205
+xmp_vbp_a        270      170     476      131     384
+=============  =====  =======  ======  =======  ======
+
+The higher VBPC leaves the comparator's rows as they were: delay 117.65 ns at
+ss_hot and 114.57 ns at ss_cold (VIN 5.5 V), delay_lower 131.81 ns at ss_hot
+and 139.03 ns at ss_cold (VIN 4.5 V), on the extracted core at commit 13d2d8c.
+
+46. Lockout thresholds from a dc sweep
+======================================
+
+A .dc sweep of VIN down from 5.5 V was meant to follow the lockout's
+hysteresis branch, but the solver failed to converge at single points and
+restarted them by gmin stepping, which lands on the branch with VIN_OK low. The
+down sweep then fell at the rising threshold (4.156 V both ways at tt), with
+gmin at 1e-12 as well as at 1e-15. The brownout bench reads both thresholds on
+a 10 mV/us ramp of its own transient before the dip, so they come from the
+same run as stop_us and resume_us.
+
+47. Lockout hysteresis
+======================
+
+The first hysteresis switch (w = 1 um) had about 3 kohm on, so with the
+segment shorted tap sat at VIN/19.8 and the rising threshold was 4.156 V
+(tt, dc of the lockout alone). A switch of w = 4 um brings tap to within 0.3 %
+of VIN/20. The hysteresis segment of one twelfth of a unit then gave 0.340 to
+0.360 V over the corners in the uvlo bench, above the 0.3 V aimed at, and with
+a segment of l = 19.5 um it is 0.302 to 0.322 V (uvlo, commit 13d2d8c).

@@ -52,8 +52,10 @@ The findings and their coverage are listed in the table below.
        point, bias_ua prints that point, and drv_high_us counts only a DRV high
        of 1 us with the reference within 5 %.
      - startup rows, the project row startup_bias_current and the planted
-       fault startup_kick_to_ground
-     - rows met and the fault caught in the CI run recorded in the README
+       fault startup_pull_off
+     - rows met in the CI run recorded in the README; the fault replaced
+       startup_kick_to_ground with the current-sensing start-up and was caught
+       at tt on a patched copy, not yet in CI
    * - R4
      - The offset budget left out sink mismatch through R1 + 1/gm1, load
        mismatch and resistor heads, for 1.70 mV in all.
