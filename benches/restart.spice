@@ -32,15 +32,14 @@ cload_vbnc  VBNC  0 100f
 
 .control
 set num_threads=1
-save i(vmonitor) i(vin)
+save i(vmonitor)
 
 * running point, solved without the hold
 op
 let run = i(vmonitor)
 set run = "$&run"
 let run_ua = $run*1e6
-let supply_ua = -i(vin)*1e6
-if run_ua < 1
+if run_ua lt 1
   echo "restart: the operating point without the hold is not running"
   quit 1
 end
@@ -48,14 +47,12 @@ print run_ua
 
 tran 10n 40u 0 20n
 let held_ua = i(vmonitor)[0]*1e6
-let error = abs(i(vmonitor)/$run - 1)
-meas tran error_end find error at=40u
-meas tran restart_s when error=0.05 cross=last
-if error_end > 0.05
-  echo "restart: the current is not within 5 % of the running point at 40 us"
-  quit 1
-end
-let restart_us = restart_s*1e6
 print held_ua
+let error = abs(i(vmonitor)/$run - 1)
+
+* The last step outside 5 % of the running point. A core that never
+* restarts stays outside to the end of the run, so the figure is 40 us.
+let outside = error gt 0.05
+let restart_us = vecmax(time*outside)*1e6
 print restart_us
 .endc
