@@ -496,8 +496,8 @@ and the chain's subthreshold current is the only cost, 13.7 nA at ff, 105 C,
 reference alone, gmin 1e-15, commit 13d2d8c). Six grounded-gate devices of
 the same size in series drew 1.47 uA at ff, -40 C, 5.5 V in a dc run of the
 chain alone, so the diodes are what keeps the cost down. The restart bench
-gives restart_us of 0.86 to 3.50 us over the corners of the lock, the longest
-at ff_cold (commit 13d2d8c).
+gives restart_us of 0.86 to 3.48 us over the corners of the lock, the longest
+at ff_cold (restart bench at commit 4af33f4).
 
 43. Start-up on a slow VIN ramp
 ===============================
