@@ -10,8 +10,8 @@
 
 * Twenty equal segments put tap at VIN/20, so VIN_OK rises at 20 REF
 * (4.2 V). hys_short holds the hysteresis segment out while VIN_OK is low;
-* once it opens, tap sits at VIN/18.57 and VIN_OK falls at 3.9 V.
-xr_top_01    VIN        top_01     GND  sky130_fd_pr__res_high_po w=0.35 l=270  $ 276 kohm segments, 1 uA from 5.5 V in all
+* once it opens, tap sits at VIN/18.7 and VIN_OK falls near 3.9 V.
+xr_top_01    VIN        top_01     GND  sky130_fd_pr__res_high_po w=0.35 l=270  $ equal segments, so the ratio holds over process
 xr_top_02    top_01     top_02     GND  sky130_fd_pr__res_high_po w=0.35 l=270
 xr_top_03    top_02     top_03     GND  sky130_fd_pr__res_high_po w=0.35 l=270
 xr_top_04    top_03     top_04     GND  sky130_fd_pr__res_high_po w=0.35 l=270
@@ -62,17 +62,19 @@ xmn_floor     low_vin  floor_tap GND     GND  sky130_fd_pr__nfet_g5v0d10v5 w=1  
 * ------------------------------------------------------------
 
 * ready is lifted only by the bias, and either hold device pulls it down.
-* With the bias absent, the chain holds it at GND by its own subthreshold
-* current, tens of nA at most, so VIN_OK starts low with no leakage balance.
+* The weak sink is gated from the divider at a quarter of VIN, so it holds
+* ready at GND by a channel current wherever the bias has not started.
 xmp_ready     ready_s  VBP      VIN      VIN  sky130_fd_pr__pfet_g5v0d10v5 w=1    l=20 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ 0.25 uA
 xmp_ready_b   ready_m  VBP      ready_s  VIN  sky130_fd_pr__pfet_g5v0d10v5 w=1    l=20 ad=0.29 as=0.29 pd=2.58  ps=2.58
 xmp_ready_cas ready    VBPC     ready_m  VIN  sky130_fd_pr__pfet_g5v0d10v5 w=1    l=8  ad=0.29 as=0.29 pd=2.58  ps=2.58
 xmn_hold_cmp  ready    decide   GND      GND  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=4  ad=0.58 as=0.58 pd=4.58  ps=4.58   $ twice the mirror, balanced at 0.25 uA
 xmn_hold_low  ready    low_vin  GND      GND  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=1  ad=0.58 as=0.58 pd=4.58  ps=4.58
-xmp_drain_a   drain_a  drain_a  ready    VIN  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ diode chain as in the reference's start-up
-xmp_drain_b   drain_b  drain_b  drain_a  VIN  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmp_drain_c   drain_c  drain_c  drain_b  VIN  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmp_drain_d   GND      GND      drain_c  VIN  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmn_sink_1    ready    mid_02    sink_1   GND  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ six in series, well under the 0.25 uA lift at every corner
+xmn_sink_2    sink_1   mid_02    sink_2   GND  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmn_sink_3    sink_2   mid_02    sink_3   GND  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmn_sink_4    sink_3   mid_02    sink_4   GND  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmn_sink_5    sink_4   mid_02    sink_5   GND  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmn_sink_6    sink_5   mid_02    GND      GND  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------
 * Output
