@@ -510,7 +510,7 @@ lockout then opened at 3.79 V with REF at 0 V, because the floor had no bias
 below that. A sense device of a tenth the width, cascoded by ncas (which is at
 GND while the core is stopped), brought the 5 uA point down to 2.11 V at tt,
 2.26 V at ss, -40 C and 2.05 V at ff, 105 C in the same run, and the lockout
-floor to 2.05 to 2.93 V over the corners in the uvlo bench.
+floor to 2.05 to 2.93 V over the corners in the uvlo bench (commit 1c7836d).
 
 44. Start-up bench stall at ff, -40 C, 5.5 V
 ============================================
@@ -559,12 +559,24 @@ gmin at 1e-12 as well as at 1e-15. The brownout bench reads both thresholds on
 a 10 mV/us ramp of its own transient before the dip, so they come from the
 same run as stop_us and resume_us.
 
-47. Lockout hysteresis
-======================
+47. Lockout hysteresis and default state
+========================================
 
 The first hysteresis switch (w = 1 um) had about 3 kohm on, so with the
 segment shorted tap sat at VIN/19.8 and the rising threshold was 4.156 V
 (tt, dc of the lockout alone). A switch of w = 4 um brings tap to within 0.3 %
 of VIN/20. The hysteresis segment of one twelfth of a unit then gave 0.340 to
 0.360 V over the corners in the uvlo bench, above the 0.3 V aimed at, and with
-a segment of l = 19.5 um it is 0.302 to 0.322 V (uvlo, commit 13d2d8c).
+a segment of l = 19.5 um it is 0.292 to 0.315 V over the corners (uvlo,
+commit 1c7836d).
+
+The lockout's ready node was first held low by a chain of PMOS diodes, as in
+the reference's start-up. With VBP and VBPC tied to VIN (bias absent) and gmin
+at 1e-15, the chain and the off lift devices balanced at ss, -40 C with ready
+at 2.15 V and VIN_OK at 0.6 V, a leakage balance. The chain is replaced by six
+long NMOS in series whose gates sit at a quarter of VIN on the divider, a
+current that does not need the bias. With the bias absent, ready is now below
+1 uV and VIN_OK below 0.1 uV at every corner; with the bias running, the sink
+draws 8.7 to 62 nA against the 0.25 uA lift and the lockout draws 1.21 to
+1.89 uA from VIN (operating points of the reference and lockout alone at each
+corner's VIN, gmin 1e-15, commit 1c7836d).
