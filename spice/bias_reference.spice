@@ -89,21 +89,26 @@ xmn_vbnc_b   vbnc_mid  VBNC   GND       GND  sky130_fd_pr__nfet_g5v0d10v5 w=0.42
 
 xmn_vbpc     vbpc_n    ngate  GND       GND  sky130_fd_pr__nfet_g5v0d10v5 w=20  l=2  ad=5.8  as=5.8  pd=40.58 ps=40.58  $ 1.25 uA feed
 xmnc_vbpc    VBPC      ncas   vbpc_n    GND  sky130_fd_pr__nfet_g5v0d10v5 w=20  l=2  ad=5.8  as=5.8  pd=40.58 ps=40.58
-xmp_vbpc     VBPC      VBPC   VIN       VIN  sky130_fd_pr__pfet_g5v0d10v5 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78  ps=1.78   $ weak diode
+xmp_vbpc     VBPC      VBPC   VIN       VIN  sky130_fd_pr__pfet_g5v0d10v5 w=0.7 l=20 ad=0.20 as=0.20 pd=1.98  ps=1.98   $ weak diode, 138 mV or more over VDSAT in the core pair and its cascode
 
 * ------------------------------------------------------------
 * Start-up
 * ------------------------------------------------------------
 
-* The kick capacitor lifts kick with VIN at power-up, and the kick
-* devices pull the PMOS gate and VBPC down. Once the core runs, xmn_run
-* holds kick at GND with no current. A stopped core lets the leakage of
-* xmp_leak recharge kick, so the core cannot rest at zero.
-xc_kick      kick      VIN    sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xmp_leak     kick      VIN    VIN       VIN  sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ off, leakage only
-xmn_run      kick      ngate  GND       GND  sky130_fd_pr__nfet_g5v0d10v5 w=4   l=2  ad=1.16 as=1.16 pd=8.58  ps=8.58   $ 0.25 uA once running
-xms_pgate    pgate     kick   GND       GND  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42  ps=1.42
-xms_vbpc     VBPC      kick   GND       GND  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42  ps=1.42
+* The sense pair copies a tenth of the left NMOS current out of start,
+* cascoded by ncas, which sits at GND with the core stopped. With the core
+* at zero, the chain lifts start and the pull devices drag pgate and VBPC
+* down, from VIN 2.3 V up on a slow ramp. Once the core runs, the sense pair
+* holds start within millivolts of GND, so the pull devices carry no
+* current and the chain's subthreshold current is the only cost, 14 nA at ff, 105 C, 5.5 V.
+xmp_chain_a  chain_a   chain_a  VIN      VIN  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ three diodes keep the chain subthreshold at 5.5 V
+xmp_chain_b  chain_b   chain_b  chain_a  VIN  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmp_chain_c  chain_c   chain_c  chain_b  VIN  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmp_chain_d  start     GND      chain_c  VIN  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmn_sense    start     ncas     sense_m  GND  sky130_fd_pr__nfet_g5v0d10v5 w=4    l=2  ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 0.25 uA, three times the chain at its worst
+xmn_sense_b  sense_m   ngate    GND      GND  sky130_fd_pr__nfet_g5v0d10v5 w=4    l=2  ad=1.16 as=1.16 pd=8.58 ps=8.58  $ a small copy leaks little into start at zero
+xms_pgate    pgate     start    GND      GND  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4  ad=0.12 as=0.12 pd=1.42 ps=1.42
+xms_vbpc     VBPC      start    GND      GND  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4  ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------
 * Wire loads
