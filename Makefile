@@ -18,7 +18,7 @@ PYTHON  ?= python3
 LOOP_RUN = build/signoff/dip_led_current_sense.sim.loop/spec/loop/$(CORNER)_vdd_5.0
 
 .PHONY: all rtl logic layout m10_loop flow stimulus plot_tools loop sim mismatch delay_terms crossings records \
-        dimming board_cases signoff test check clean
+        dimming board_cases uvlo_plot signoff test check clean
 
 all: rtl
 
@@ -102,6 +102,12 @@ plot_tools:
 loop: rtl layout plot_tools
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 	$(PYTHON) -m dip_led_current_sense.plot $(LOOP_RUN)/loop.txt build/loop.png
+
+# The lockout's slow ramp at tt, for the datasheet
+UVLO_RUN = build/signoff/dip_led_current_sense.sim.uvlo/spec/uvlo/$(CORNER)
+uvlo_plot: rtl layout plot_tools
+	signoff sim $(CONFIG) uvlo --corner $(CORNER)
+	$(PYTHON) -m dip_led_current_sense.plot $$(ls -d $(UVLO_RUN)*/ | head -n 1)uvlo.txt doc/plots/uvlo_$(CORNER).png --bench uvlo
 
 sim: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -101,6 +101,9 @@ end
 let hysteresis_v = rise_v - fall_v
 print rise_v fall_v hysteresis_v
 print pulses
+set wr_singlescale
+set wr_vecnames
+wrdata uvlo.txt v(vin) v(xdut.vin_ok) v(drv)
 
 * ------------------------------------------------------------
 * REF at 0 V, same ramp
