@@ -146,6 +146,16 @@ proc resistors {name count w l x y n_guard {size 2p85}} {
         ring_top [expr {$y + [lindex $ring 3] - 0.085}]]
 }
 
+# Ring of a single substrate-ring segment, relative to its origin, from
+# its contact extent as in resistors
+proc resistor_ring {w l size} {
+    set cell [generated sky130_fd_pr__res_high_po_$size w $w l $l nx 1 m 1 \
+        guard 1 hv_guard 1 n_guard 0]
+    lassign [extent $cell mvnsubdiffcont,mvpsubdiffcont] x1 y1 x2 y2
+    load $::top
+    return [list [expr {$x1 + 0.085}] [expr {$y1 + 0.085}] [expr {$x2 - 0.085}] [expr {$y2 - 0.085}]]
+}
+
 # Series string over the listed segments, joined top and bottom in
 # turn; returns the side left open on the last segment.
 proc string_of {name segments top_y bottom_y prefix {names {}}} {
@@ -773,23 +783,54 @@ p_ring xm10_GND [expr {[lindex [dict get $devices xm10d strips] 0] - 1.9}] $m10_
     [expr {$gnd_x + 1.0}] [expr {$m10_gate_top + 2.8}] [dict create bottom $m10_cuts]
 strap_resistors xr45 [list [list $mid_x 0.45] [list $gnd_x 0.45]]
 
+# Gate resistors of M10 and its dummy
+# xr9 and xr10 stand right of M10's ring with their top heads on M10's
+# own gate tracks, so HYS and hys_b run no further than the switch.
+# Their lower heads take hys_drive and hys_b_drive out to the spines,
+# and their rings are tied to the GND track above R4 and R5.
+set ring_gap 1.6
+set res_x [expr {[dict get $devices xr45 ring_right] + $ring_gap}]
+foreach {name net l id} {xr9 hys_drive 50 r9_drive xr10 hys_b_drive 100 r10_drive} {
+    lassign [resistor_ring 0.35 $l 0p35] rx1 ry1 rx2 ry2
+    set y [expr {[track_y m10_hys] - 1.2 - $ry2}]
+    resistors $name 1 0.35 $l [expr {$res_x - $rx1}] $y 0 0p35
+    set ring_bottom [dict get $devices $name ring_bottom]
+    track $id $net [expr {$ring_bottom - 1.2}]
+    foreach y [list [track_y $id] $ring_bottom] {
+        dict for {other t} $tracks {
+            if {$other ne $id && abs($y - [dict get $t y]) < 0.8} {error "$name at $y meets $other"}
+        }
+    }
+    head $name 0 bottom $id
+    tie [dict get $devices $name ring_left] [expr {[track_y gnd_rt] - 0.5}] gnd_rt
+    strap_resistors $name
+    set res_x [expr {[dict get $devices $name ring_right] + $ring_gap}]
+}
+head xr9  0 top m10_hys
+head xr10 0 top m10_hysb
+
 # Stage-1 input pair
 # xp1s (A) and xp1r (B) as four 25/4 units each
 set bottom [quad xi $c_x [expr {$r_bottom - 5.0}] 25 4 {ISNS tail1 pre_sense} {REF tail1 pre_ref} VIN VIN]
 
-# Stage-1 tail and select logic
+# Stage-1 tail, gain bias, standby switches and select logic
 set bottom [device_row xf $c_x [expr {$bottom - 3.0}] {
     {n VIN {
-        {xp1t  pfet_g5v0d10v5 10   10  1 {VBP        VIN     tail1_c}}
-        {xp1c  pfet_g5v0d10v5 10    2  1 {VBPC       tail1_c tail1}}
-        {xp6   pfet_g5v0d10v5  1  0.5  1 {FORCE_EN   VIN     force_en_b}}
-        {xp7a  pfet_g5v0d10v5  1  0.5  1 {FORCE_EN   VIN     sel_force}}
-        {xp7b  pfet_g5v0d10v5  1  0.5  1 {FORCE_VAL  VIN     sel_force}}
-        {xp8a  pfet_g5v0d10v5  1  0.5  1 {force_en_b VIN     sel_comp}}
-        {xp8b  pfet_g5v0d10v5  1  0.5  1 {COMP       VIN     sel_comp}}
-        {xp9a  pfet_g5v0d10v5  1    4  1 {sel_force  VIN     HYS}}
-        {xp9b  pfet_g5v0d10v5  1    4  1 {sel_comp   VIN     HYS}}
-        {xp10  pfet_g5v0d10v5  1    4  1 {HYS        VIN     hys_b}}
+        {xp1t  pfet_g5v0d10v5 10   10  1 {VBP        VIN         tail1_c}}
+        {xp1c  pfet_g5v0d10v5 10    2  1 {vbpc_run   tail1_c     tail1}}
+        {xp3b  pfet_g5v0d10v5 1.5  10  1 {VBP        VIN         gain_bias_c}}
+        {xp3bc pfet_g5v0d10v5 1.5   2  1 {vbpc_run   gain_bias_c gain_bias}}
+        {xp12p pfet_g5v0d10v5  1  0.5  1 {run_b      VBPC        vbpc_run}}
+        {xp12o pfet_g5v0d10v5  1  0.5  1 {RUN        vbpc_run    VIN}}
+        {xp11  pfet_g5v0d10v5  1  0.5  1 {RUN        VIN         run_b}}
+        {xp6   pfet_g5v0d10v5  1  0.5  1 {FORCE_EN   VIN         force_en_b}}
+        {xp7a  pfet_g5v0d10v5  1  0.5  1 {FORCE_EN   VIN         sel_force}}
+        {xp7b  pfet_g5v0d10v5  1  0.5  1 {FORCE_VAL  VIN         sel_force}}
+        {xp8a  pfet_g5v0d10v5  1  0.5  1 {force_en_b VIN         sel_comp}}
+        {xp8b  pfet_g5v0d10v5  1  0.5  1 {COMP       VIN         sel_comp}}
+        {xp9a  pfet_g5v0d10v5  1  0.5  1 {sel_force  VIN         hys_drive}}
+        {xp9b  pfet_g5v0d10v5  1  0.5  1 {sel_comp   VIN         hys_drive}}
+        {xp10  pfet_g5v0d10v5  1  0.5  1 {hys_drive  VIN         hys_b_drive}}
     }}
 }]
 
@@ -802,31 +843,35 @@ set bottom [device_row xf $c_x [expr {$bottom - 3.0}] {
 # first inverter, which it must match.
 set gain_pmos {
     {n VIN {
-        {xp2t  pfet_g5v0d10v5 12    10  1 {VBP       VIN       tail2_c}}
-        {xp2c  pfet_g5v0d10v5 12     2  1 {VBPC      tail2_c   tail2}}
-        {xp3m  pfet_g5v0d10v5 2      4  1 {gain_mir  VIN       gain_mir}}
-        {xp3o  pfet_g5v0d10v5 2      4  1 {gain_mir  VIN       gain_out}}
-        {xp4   pfet_g5v0d10v5 0.42   4  1 {gain_out  VIN       gain_inv}}
-        {xp3r  pfet_g5v0d10v5 0.42   4  1 {trip_ref  VIN       trip_ref}}
-        {xp4s  pfet_g5v0d10v5 0.42   4  1 {gain_out  VIN       gain_inv}}
-        {xp4a  pfet_g5v0d10v5 0.42 0.5  1 {gain_inv  VIN       schmitt_p}}
-        {xp4b  pfet_g5v0d10v5 0.42 0.5  1 {gain_inv  schmitt_p comp_b}}
-        {xp4f  pfet_g5v0d10v5 0.42   3  1 {comp_b    schmitt_p GND}}
-        {xp5   pfet_g5v0d10v5 4    0.5  1 {comp_b    VIN       COMP}}
+        {xp3s  pfet_g5v0d10v5 2    0.5  1 {run_b     VIN            replica_source}}
+        {xp12m pfet_g5v0d10v5 0.42 0.5  1 {RUN       VIN            gain_mir}}
+        {xp2t  pfet_g5v0d10v5 12    10  1 {VBP       VIN            tail2_c}}
+        {xp2c  pfet_g5v0d10v5 12     2  1 {run_b     tail2_c        tail2}}
+        {xp3m  pfet_g5v0d10v5 2      4  1 {gain_mir  VIN            gain_mir}}
+        {xp3o  pfet_g5v0d10v5 2      4  1 {gain_mir  VIN            gain_out}}
+        {xp4   pfet_g5v0d10v5 0.42   4  1 {gain_out  VIN            gain_inv}}
+        {xp3r  pfet_g5v0d10v5 0.42   4  1 {trip_ref  replica_source trip_ref}}
+        {xp4s  pfet_g5v0d10v5 0.42   4  1 {gain_out  VIN            gain_inv}}
+        {xp4a  pfet_g5v0d10v5 0.42 0.5  1 {gain_inv  VIN            schmitt_p}}
+        {xp4b  pfet_g5v0d10v5 0.42 0.5  1 {gain_inv  schmitt_p      comp_b}}
+        {xp4f  pfet_g5v0d10v5 0.42   3  1 {comp_b    schmitt_p      GND}}
+        {xp5   pfet_g5v0d10v5 4    0.5  1 {comp_b    VIN            COMP}}
     }}
     {n tail2 {
-        {xp2s  pfet_g5v0d10v5 20     4  1 {pre_sense tail2     dec_out}}
-        {xp2r  pfet_g5v0d10v5 20     4  1 {pre_ref   tail2     dec_mirror}}
+        {xp2s  pfet_g5v0d10v5 20     4  1 {pre_sense tail2          dec_out}}
+        {xp2r  pfet_g5v0d10v5 20     4  1 {pre_ref   tail2          dec_mirror}}
     }}
 }
+# The tail is drawn as two 8 um fingers to keep the row's height.
 set gain_nmos {
     {p GND {
         {xn2r  nfet_g5v0d10v5 4      4  1 {dec_mirror GND        dec_mirror}}
         {xn2s  nfet_g5v0d10v5 4      4  1 {dec_mirror GND        dec_out}}
         {xn2d1 nfet_g5v0d10v5 0.5   20  1 {VIN        dec_out    dec_mirror}}
-        {xn3t  nfet_g5v0d10v5 2      4  1 {dec_mirror GND        gain_tail}}
+        {xn3t  nfet_g5v0d10v5 8      2  2 {gain_bias  GND        gain_tail  GND}}
         {xn3   nfet_g5v0d10v5 8      2  1 {dec_out    gain_mir   gain_tail}}
         {xn3o  nfet_g5v0d10v5 8      2  1 {dec_mirror gain_tail  gain_out}}
+        {xn12g nfet_g5v0d10v5 0.42 0.5  1 {run_b      gain_out   GND}}
         {xn4   nfet_g5v0d10v5 0.42   4  1 {gain_out   GND        gain_inv}}
         {xn3r  nfet_g5v0d10v5 0.42   4  1 {trip_ref   GND        trip_ref}}
         {xn4s  nfet_g5v0d10v5 0.42   4  1 {gain_out   GND        gain_inv}}
@@ -842,10 +887,10 @@ set gain_nmos {
 # that move the same way at a trip. A neighbour that moves the other way
 # kicks the slow gain node back across its threshold, and DRV chattered
 # in the trip bench while comp_b ran beside gain_inv.
-set pmos_gates  {pre_ref comp_b VBP gain_out trip_ref VBPC gain_inv gain_mir pre_sense}
+set pmos_gates  {pre_ref comp_b VBP gain_out trip_ref run_b gain_inv gain_mir pre_sense RUN}
 set pmos_strips {gain_mir dec_mirror gain_inv COMP VIN gain_out tail2_c trip_ref
-                 tail2 schmitt_p comp_b GND dec_out}
-set nmos_gates  {comp_b VIN dec_out gain_out trip_ref dec_mirror gain_inv}
+                 tail2 schmitt_p comp_b GND dec_out replica_source}
+set nmos_gates  {comp_b VIN dec_out gain_out trip_ref dec_mirror gain_inv gain_bias run_b}
 set nmos_strips {gain_mir dec_mirror gain_inv COMP GND gain_out gain_tail trip_ref
                  schmitt_n comp_b VIN dec_out}
 set bottom [device_row xg $c_x [expr {$bottom - 3.0}] $gain_pmos $pmos_gates $pmos_strips]
@@ -875,7 +920,7 @@ tie [dict get $devices xrg ring_left] [dict get $devices xrg ring_bottom] xh_s_G
 strap_resistors xrg
 
 # ------------------------------------------------------------
-# Stage-1 loads and select logic
+# Stage-1 loads, select logic and gain bias
 # ------------------------------------------------------------
 set bottom [device_row xl $c_x [expr {$bottom - 3.0}] {
     {p GND {
@@ -886,9 +931,11 @@ set bottom [device_row xl $c_x [expr {$bottom - 3.0}] {
         {xn7b  nfet_g5v0d10v5 1    0.5  1 {FORCE_VAL  nand7     GND}}
         {xn8a  nfet_g5v0d10v5 1    0.5  1 {force_en_b sel_comp  nand8}}
         {xn8b  nfet_g5v0d10v5 1    0.5  1 {COMP       nand8     GND}}
-        {xn9a  nfet_g5v0d10v5 1      4  1 {sel_force  HYS       nand9}}
-        {xn9b  nfet_g5v0d10v5 1      4  1 {sel_comp   nand9     GND}}
-        {xn10  nfet_g5v0d10v5 0.5    4  1 {HYS        GND       hys_b}}
+        {xn9a  nfet_g5v0d10v5 1    0.5  1 {sel_force  hys_drive nand9}}
+        {xn9b  nfet_g5v0d10v5 1    0.5  1 {sel_comp   nand9     GND}}
+        {xn10  nfet_g5v0d10v5 0.5  0.5  1 {hys_drive  GND       hys_b_drive}}
+        {xn11  nfet_g5v0d10v5 0.5  0.5  1 {RUN        GND       run_b}}
+        {xn3b  nfet_g5v0d10v5 4      2  2 {gain_bias  gain_bias GND       gain_bias}}
     }}
 }]
 
@@ -917,12 +964,12 @@ spine comp_b   [expr {$chain_x + 2.5}]
 # 0.3 fF on pre_sense. The other spines keep the gain node and the
 # replica between static nets, and the chain's fast nodes beside nets
 # that move the same way at a trip, as in the gain rows.
-set ports {VIN GND VBP VBPC VBN REF ISNS FORCE_EN FORCE_VAL COMP HYS}
+set ports {VIN GND VBP VBPC VBN REF ISNS FORCE_EN FORCE_VAL RUN COMP HYS}
 set x -1e9
 dict for {id t} $tracks {set x [expr {max($x, [dict get $t x2])}]}
 spines_from [expr {$x + 3.0}] [list VIN GND pre_sense pre_ref VBP VBPC VBN REF ISNS \
-    FORCE_EN FORCE_VAL COMP HYS tail1 force_en_b trip_ref sel_force gain_out dec_out comp_b \
-    sel_comp hys_b gain_mir gain_inv dec_mirror]
+    FORCE_EN FORCE_VAL RUN COMP hys_drive HYS tail1 force_en_b trip_ref sel_force gain_out \
+    dec_out comp_b sel_comp hys_b_drive gain_mir gain_inv dec_mirror]
 
 finish_cell $ports
 write_cell
