@@ -376,7 +376,8 @@ R1, R2, R4 and R5 are rows of equal 3 um res_high_po segments with dummies,
 placed so that the rows line up. Every tap ring and tap bar is strapped in
 metal1 with an mcon every 0.5 um, and sensor_output has its own substrate ring
 on GND. M10 and its dummy stand over R5's heads, joined to them by metal1
-alone. The drawn core passes DRC and LVS in the analog sign-off configuration.
+alone, and their gate resistors stand beside them, so HYS and hys_b end at the
+switch. The drawn core passes DRC and LVS in the analog sign-off configuration.
 
 .. image:: plots/core_layout.png
 

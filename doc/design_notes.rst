@@ -593,3 +593,80 @@ its margin and the upper one 5.5 ns. The largest changes in the extraction are
 on HYS (57.4 to 71.5 fF) and hys_b (40.9 to 47.8 fF), whose gate load now
 reaches the top of the cell, and about 2 fF on each node of the output chain.
 Which of them costs the delay was not isolated.
+
+61. Standby switches, gain bias and M10's gate resistors in the layout
+======================================================================
+
+The comparator's new devices are drawn in its existing rows, in rings with
+strapped taps. The gain bias (xp3b, xp3bc) and the standby switches on the
+cascode line and on run_b (xp12p, xp12o, xp11) stand beside the stage-1 tail
+in the upper p row, so vbpc_run stays in that row. The replica header xp3s and
+the gain-mirror switch xp12m stand at the left end of the gain p row, and the
+gain-node switch xn12g beside xn3o, where the gain_out track already runs. The
+tail xn3t (16 um) and its diode xn3b (8 um) are drawn as two fingers each, so
+neither row grows in height, and xn3b and the run_b inverter's xn11 stand at
+the right end of the bottom row. Netgen joins the fingers into the widths of
+the schematic.
+
+The gate resistors xr9 and xr10 stand right of M10's ring, each in its own
+substrate ring tied to the GND track above R4 and R5. Their top heads sit on
+M10's own gate tracks, so HYS and hys_b no longer reach the spines, and the
+long runs down to the select logic are on hys_drive and hys_b_drive. The
+contact counts of the changed rings (``make layout`` at commit 3a8da1c) are
+given below against commit 5bc399d.
+
+================  ==========  ===========
+Ring or bars      Before      After
+================  ==========  ===========
+xf_VIN            316         402
+xf_VIN bars       9 of 51     14 of 62
+xg_VIN            422         452
+xg_VIN bars       10 of 79    12 of 82
+xg_tail2          214         220
+xh_GND            448         470
+xh_GND bars       12 of 50    13 of 54
+xl_GND            334         344
+xl_GND bars       9 of 44     11 of 50
+xr9, xr10         none        222, 422
+================  ==========  ===========
+
+The comparator's cell grew from 118.1 by 245.7 um to 126.4 by 257.7 um.
+LVS matched at the first attempt (75 devices, 43 nets) and DRC was clean.
+The whole run of the core's analog configuration at commit 719463c ended in
+SIGNOFF PASS, with worst figures of 0.094 % sensor gain error, 6.66 ns sensor
+lag and 0.240 mV comparator offset over the five corners.
+
+62. Trip delays and wiring with the gate resistors
+==================================================
+
+The delay bench at ss_cold and VIN 4.5 V on the extracted core of commit
+3a8da1c gave a td_ns of 125.14 and a td_low_ns of 135.55 (at most 200 and
+150 ns), against 133.71 and 142.13 at commit 7ac978d. The run was made on a
+scratch copy whose top level ties the comparator's RUN to VIN, since the top
+level of the models configuration does not pass RUN yet. The netlist changes
+and the layout changes were not separated, so the gain is not assigned to
+either. The wiring of the extracted comparator from that run is given below.
+
+===============  ==============  ============  ============
+Net              Total           To pre_sense  To pre_ref
+===============  ==============  ============  ============
+HYS              7.3 fF          0.00 fF       0.00 fF
+hys_b            4.8 fF          0.00 fF       0.00 fF
+hys_drive        63.5 fF         0.24 fF       0.25 fF
+hys_b_drive      42.1 fF         0.20 fF       0.36 fF
+===============  ==============  ============  ============
+
+HYS carried 71.5 fF and hys_b 47.8 fF in the extraction of note 59. The totals on
+pre_sense and pre_ref are now 115.8 and 110.0 fF. The extraction holds no
+coupling to the resistor bodies, which are devices.
+
+63. Delay bench on the models configuration
+===========================================
+
+The delay bench stopped in ngspice with an unknown subcircuit, because the
+analog top still passes 11 ports to the comparator, which now has 12. The
+figures of note 62 were taken on a scratch copy with RUN tied to VIN in the
+top level. A deck copied from the run folder and run by hand failed with
+"could not find a valid modelname" on the power switch, because signoff runs
+ngspice in its HSPICE compatibility mode, where the kit's scale of 1e-6
+applies. The deck ran with ``set ngbehavior=hsa`` in a .spiceinit beside it.
