@@ -78,7 +78,7 @@ cisns   ISNS 0 40f
 * ------------------------------------------------------------
 vforce_en  FORCE_EN  0 dc 0
 vforce_val FORCE_VAL 0 dc 0
-xdut    VIN 0 VBP VBPC VBN REF ISNS FORCE_EN FORCE_VAL COMP HYS hysteretic_comparator
+xdut    VIN 0 VBP VBPC VBN REF ISNS FORCE_EN FORCE_VAL VIN COMP HYS hysteretic_comparator
 xdrive  VBENCH 0 COMP VBENCH DRV drive_buffer
 cdrv    DRV  0 1p
 cmux    COMP 0 15f

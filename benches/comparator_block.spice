@@ -23,7 +23,7 @@ vhalf    HALF    0    {vdd/2}
 * ISNS by 40 mV per volt through R4.
 vfeed    feed    0    5.5
 rfeed    feed    ISNS 1meg
-xcmp     VIN 0 VBP VBPC VBN REF ISNS VIN VIN COMP HYS hysteretic_comparator
+xcmp     VIN 0 VBP VBPC VBN REF ISNS VIN VIN VIN COMP HYS hysteretic_comparator
 ccomp    COMP    0    50f
 
 .control

@@ -23,10 +23,12 @@ vhalf   HALF 0 {vdd/2}
 * The controller does not move in this bench (no code, DIM high in the
 * transient), so its four outputs come from sources through the kit
 * buffer that follows its bridges elsewhere. The forced states are set
-* for the .dc sweeps and cleared before the transient.
+* for the .dc sweeps. In the transient FORCE_EN holds the IP out of
+* standby through the operating point, with M10 on as after a lower
+* trip, and lets go as DRV_EN rises.
 vdrv_en    DRV_EN_SOURCE    0 dc 0 pwl(0 0 1n 0 3n {vdd18})
-vforce_en  FORCE_EN_SOURCE  0 dc {vdd18}
-vforce_val FORCE_VAL_SOURCE 0 dc {vdd18}
+vforce_en  FORCE_EN_SOURCE  0 dc {vdd18} pwl(0 {vdd18} 1n {vdd18} 3n 0)
+vforce_val FORCE_VAL_SOURCE 0 dc {vdd18} pwl(0 {vdd18} 1n {vdd18} 3n 0)
 vsel       SEL_SOURCE       0 dc 0
 xbuf_drv_en    DRV_EN_SOURCE    0 0 VDD18 VDD18 DRV_EN    sky130_fd_sc_hd__buf_2
 xbuf_force_en  FORCE_EN_SOURCE  0 0 VDD18 VDD18 FORCE_EN  sky130_fd_sc_hd__buf_2
@@ -45,7 +47,8 @@ xpower   VIN CS SW DRV 0 buck_power_stage
 ihold    SW VIN dc 1 pwl(0 0.935 10n 0)
 
 .control
-save v(vin) v(cs) v(drv) v(half) v(xdut.comp)
+save v(vin) v(cs) v(drv) v(half) v(xdut.comp) v(xdut.hys) v(xdut.xcomp.hys_b)
++    v(xdut.xdrive.gated) v(xdut.xdrive.first) v(xdut.xdrive.second)
 
 * Each .dc point of this circuit needs gmin stepping, so each trip is found by
 * a coarse sweep of 2 mA steps over 206 to 214 mV (186 to 194 mV for the
@@ -73,7 +76,6 @@ meas dc static_low find sense when v(xdut.comp)=v(half) rise=1
 set static_low = "$&static_low"
 
 * normal mode on the inductor's ramp
-alter vforce_en dc=0
 * The step is held to 2 ns. With free steps the solver stalled at the
 * switch turn-off 8.3 us into the run at sf, -40 C and 5.5 V.
 tran 5n 12u 0 2n
@@ -86,6 +88,20 @@ let td_ns = (drv_fall - cross_high)*1e9
 let td_low_ns = (drv_rise - cross_low)*1e9
 let static_high_mv = $static_high*1e3
 let static_low_mv = $static_low*1e3
-print td_ns td_low_ns static_high_mv static_low_mv
+
+* largest excursion of a gate node past either rail
+let overshoot = 0
+foreach node xdut.hys xdut.xcomp.hys_b xdut.comp xdut.xdrive.gated xdut.xdrive.first xdut.xdrive.second
+  let above = max(v($node) - v(vin))
+  let below = max(-v($node))
+  if above > overshoot
+    let overshoot = above
+  end
+  if below > overshoot
+    let overshoot = below
+  end
+end
+let overshoot_mv = overshoot*1e3
+print td_ns td_low_ns static_high_mv static_low_mv overshoot_mv
 .endc
 

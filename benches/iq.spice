@@ -40,11 +40,21 @@ xdut     VIN_PIN 0 CS_PIN REF VDD18 DRV_EN FORCE_EN FORCE_VAL SEL DRV TESTOUT le
 ctestout TESTOUT 0 5p
 xpower   VIN CS SW DRV 0 buck_power_stage
 
+* The standby state is judged without the solver's leakage.
+.option gmin=1e-15
+
 .control
-save i(vpin_vin) i(vpin_cs)
+save i(vpin_vin) i(vpin_cs) v(xdut.run)
 tran 50n 100u
+let vin_current = 0
+let cs_current = 0
+let run_high = 1
 meas tran vin_current avg i(vpin_vin) from=80u to=100u
 meas tran cs_current  avg i(vpin_cs)  from=80u to=100u
-let iq_ua = (vin_current + cs_current)*1e6
-print iq_ua
+meas tran run_high    max v(xdut.run) from=80u to=100u
+* The window must lie in standby, with RUN low throughout.
+if run_high < 0.5 & vin_current > 0
+  let iq_ua = (vin_current + cs_current)*1e6
+  print iq_ua
+end
 .endc

@@ -24,7 +24,7 @@ xbias    VIN  0     VBP  VBPC  VBN   VBNC                   bias_reference
 xfront   VIN  CS    0    VBN   VBNC  A     D                sensor_front
 xoutput  VIN  A     GATE ISNS                               sensor_output
 cisns    ISNS 0     20f
-xcmp     VIN  0     VBP  VBPC  VBN   REF   ISNS  VIN  VIN  COMP  HYS  hysteretic_comparator
+xcmp     VIN  0     VBP  VBPC  VBN   REF   ISNS  VIN  VIN  VIN  COMP  HYS  hysteretic_comparator
 
 * Tian probe between D and the gate of M3
 vprobe   GATE  D     dc 0 ac 1

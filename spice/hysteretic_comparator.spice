@@ -2,7 +2,7 @@
 * hysteretic_comparator.spice  two-stage comparator with R4/R5 hysteresis
 * ------------------------------------------------------------
 
-.subckt hysteretic_comparator VIN GND VBP VBPC VBN REF ISNS FORCE_EN FORCE_VAL COMP HYS
+.subckt hysteretic_comparator VIN GND VBP VBPC VBN REF ISNS FORCE_EN FORCE_VAL RUN COMP HYS
 
 * ------------------------------------------------------------
 * Conversion resistor R4 (19 units) and R5 (2 units)
@@ -38,8 +38,8 @@ xm10d MID hys_b MID GND sky130_fd_pr__nfet_g5v0d10v5 w=14 l=0.5 ad=4.06 as=4.06 
 * ------------------------------------------------------------
 * Stage 1: PMOS preamplifier, diode loads
 * ------------------------------------------------------------
-xp1t  tail1_c VBP  VIN     VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 10 uA tail
-xp1c  tail1   VBPC tail1_c VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xp1t  tail1_c VBP      VIN     VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 10 uA tail
+xp1c  tail1   vbpc_run tail1_c VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * The pair's n-well is on VIN, not on its source, to keep it saturated
 * with a 0.21 V input at ff_hot.
@@ -59,7 +59,7 @@ xn1r  pre_ref   pre_ref   GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=10 ad=1.16 
 * Stage 2: mirror-loaded decision stage
 * ------------------------------------------------------------
 xp2t  tail2_c VBP  VIN     VIN sky130_fd_pr__pfet_g5v0d10v5 w=12 l=10 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 12 uA tail, more gm for the halved shunt
-xp2c  tail2   VBPC tail2_c VIN sky130_fd_pr__pfet_g5v0d10v5 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xp2c  tail2   vbpc_run tail2_c VIN sky130_fd_pr__pfet_g5v0d10v5 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * The pair's well is tied to its source to keep the tail in saturation at 4.5 V.
 xp2s  dec_out    pre_sense tail2 tail2 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -106,8 +106,10 @@ xrg_5 gain_r4  trip_ref GND sky130_fd_pr__res_high_po w=0.35 l=50
 * their resistance (about 390 kohm, from trip_ref's swing against the
 * gain node's) let the shunt current pull trip_ref 0.5 V off it, so
 * the gain node had to swing further and td_low missed on the drawn core.
-xp3r  trip_ref trip_ref VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ inverter unit
+xp3r  trip_ref trip_ref replica_source VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ inverter unit
 xn3r  trip_ref trip_ref GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ inverter unit
+
+xp3s  replica_source run_b VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ a few mV at the replica current
 
 * ------------------------------------------------------------
 * Output inverters
@@ -161,6 +163,21 @@ xn9b  nand9 sel_comp  GND   GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=
 * dummy gate drive
 xp10  hys_b HYS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn10  hys_b HYS GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* ------------------------------------------------------------
+* Standby switches
+* ------------------------------------------------------------
+* With RUN low the cascode gates go to VIN, which stops both tails, and
+* the gain node is held low, so COMP rests high, the state that an empty
+* inductor asks for at the wake. The gain mirror is held off, so the
+* held gain node draws no current.
+xp11  run_b RUN VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xn11  run_b RUN GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+xp12p vbpc_run run_b VBPC VIN sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xp12o vbpc_run RUN   VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xn12g gain_out run_b GND  GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp12m gain_mir RUN   VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * VBN is part of the shared bias interface and is not used here.
 
