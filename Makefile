@@ -17,7 +17,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 LOOP_RUN = build/signoff/dip_led_current_sense.sim.loop/spec/loop/$(CORNER)_vdd_5.0
 
-.PHONY: all rtl logic layout flow stimulus plot_tools loop sim mismatch delay_terms crossings records dimming signoff test check clean
+.PHONY: all rtl logic layout flow stimulus plot_tools loop sim mismatch delay_terms crossings records dimming headroom signoff test check clean
 
 all: rtl
 
@@ -141,6 +141,13 @@ dimming: rtl layout plot_tools
 	$(PYTHON) -m dip_led_current_sense.dimming simulate build/dimming -j 3; \
 	$(PYTHON) -m dip_led_current_sense.dimming report build/dimming doc/dimming.rst doc/plots/dimming.png \
 	  --command "make dimming"
+
+# Outside CI. VDS against VDSAT of every tail and cascode of the sensor,
+# the comparator and the reference in both comparator states, on the
+# schematics, at one corner (make headroom CORNER=ss_hot).
+headroom: rtl
+	signoff sim $(CONFIG) headroom --corner $(CORNER) --schematic --out build/headroom
+	$(PYTHON) -m dip_led_current_sense.headroom build/headroom
 
 # ------------------------------------------------------------
 # Checks

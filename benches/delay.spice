@@ -92,8 +92,9 @@ let static_low_mv = $static_low*1e3
 * largest excursion of a gate node past either rail
 let overshoot = 0
 foreach node xdut.hys xdut.xcomp.hys_b xdut.comp xdut.xdrive.gated xdut.xdrive.first xdut.xdrive.second
-  let above = max(v($node) - v(vin))
-  let below = max(-v($node))
+  let above = vecmax(v($node) - v(vin))
+  let below = vecmax(-v($node))
+  echo excursion $node $&above $&below
   if above > overshoot
     let overshoot = above
   end

@@ -59,7 +59,10 @@ xn1r  pre_ref   pre_ref   GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=10 ad=1.16 
 * Stage 2: mirror-loaded decision stage
 * ------------------------------------------------------------
 xp2t  tail2_c VBP  VIN     VIN sky130_fd_pr__pfet_g5v0d10v5 w=12 l=10 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 12 uA tail, more gm for the halved shunt
-xp2c  tail2   vbpc_run tail2_c VIN sky130_fd_pr__pfet_g5v0d10v5 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* The stage-2 tail has no cascode, since a cascode on VBPC left 0.25 V
+* against a VDSAT of 0.52 V at ss_hot and 4.5 V. The old cascode device
+* is now the standby switch.
+xp2c  tail2   run_b    tail2_c VIN sky130_fd_pr__pfet_g5v0d10v5 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ switch, a few mV
 
 * The pair's well is tied to its source to keep the tail in saturation at 4.5 V.
 xp2s  dec_out    pre_sense tail2 tail2 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -79,11 +82,15 @@ xn2d1 dec_out    VIN dec_mirror GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0
 * ------------------------------------------------------------
 * Gain stage: current-limited transconductor into the threshold
 * ------------------------------------------------------------
-* The tail is gated by the stage-2 mirror diode and copies it at half
-* its density (about 3 uA), so it needs no bias line of its own. The
-* output can only source or sink the tail current, so neither state can
-* pull the gain node to a rail.
-xn3t  gain_tail dec_mirror GND       GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ half the mirror density; 1.4 uA left td_low over 150 ns on the drawn core
+* The output can only source or sink the tail current, so neither state
+* can pull the gain node to a rail. The tail has its own diode in
+* moderate inversion. Gated by the stage-2 mirror diode it ran in triode
+* with COMP high at every corner, because its drain sits one pair VGS
+* below that diode's gate.
+xp3b  gain_bias_c VBP      VIN         VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=10 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 1.5 uA from VBP
+xp3bc gain_bias   vbpc_run gain_bias_c VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=2  ad=0.435 as=0.435 pd=3.58 ps=3.58
+xn3b  gain_bias   gain_bias GND        GND sky130_fd_pr__nfet_g5v0d10v5 w=8   l=2  ad=2.32 as=2.32 pd=16.58 ps=16.58  $ low VDSAT for the tail
+xn3t  gain_tail   gain_bias GND        GND sky130_fd_pr__nfet_g5v0d10v5 w=16  l=2  ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 3 uA; 1.4 uA left td_low over 150 ns on the drawn core
 xn3   gain_mir  dec_out    gain_tail GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ wide, keeps the tail saturated
 xn3o  gain_out  dec_mirror gain_tail GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xp3m  gain_mir  gain_mir   VIN       VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -153,16 +160,20 @@ xp8b  sel_comp COMP       VIN   VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.
 xn8a  sel_comp force_en_b nand8 GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn8b  nand8    COMP       GND   GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Long-L output NAND slows the M10 gate edge. A fast opening edge on the
-* wide switch kicks ISNS down and can re-trip the comparator.
-xp9a  HYS   sel_force VIN   VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp9b  HYS   sel_comp  VIN   VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn9a  HYS   sel_force nand9 GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn9b  nand9 sel_comp  GND   GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The M10 gate edge is slowed by a poly resistor after a short-L NAND.
+* A fast opening edge on the wide switch kicks ISNS down and can re-trip
+* the comparator. Long-L NAND devices slowed it before, but the sel_comp
+* edge coupled through their gate area and took HYS 0.33 V past VIN.
+xp9a  hys_drive sel_force VIN   VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp9b  hys_drive sel_comp  VIN   VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn9a  hys_drive sel_force nand9 GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn9b  nand9     sel_comp  GND   GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr9   hys_drive HYS       GND   sky130_fd_pr__res_high_po w=0.35 l=50  $ 50 kohm, about 5 ns into the M10 gate
 
-* dummy gate drive
-xp10  hys_b HYS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn10  hys_b HYS GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* dummy gate drive, slowed like HYS for its smaller gate
+xp10  hys_b_drive hys_drive VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn10  hys_b_drive hys_drive GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xr10  hys_b_drive hys_b     GND sky130_fd_pr__res_high_po w=0.35 l=100  $ 100 kohm into a third of the M10 gate load
 
 * ------------------------------------------------------------
 * Standby switches

@@ -75,8 +75,10 @@ xmp_gate_a gate_b   DRV_EN VIN      VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 a
 xmp_gate_b gate_b   ready  VIN      VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn_gate_a gate_b   DRV_EN gate_mid GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn_gate_b gate_mid ready  GND      GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_gate_c DRV_EN_RUN gate_b VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_gate_c DRV_EN_RUN gate_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* A weak output slows the enable edge into the drive buffer. A fast edge
+* coupled its gate node 104 mV past VIN at ss_cold.
+xmp_gate_c DRV_EN_RUN gate_b VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1    l=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xmn_gate_c DRV_EN_RUN gate_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------
 * Sensor sink cascode line
