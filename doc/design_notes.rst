@@ -174,9 +174,12 @@ holds that node at GND with no current, and only an off PMOS leaks into it.
 With a w=0.5 l=20 VBPC diode, VBPC sat 3.2 V below VIN at ss_cold, and the
 cascode of the core's wide-swing PMOS diode fell into triode. That unbalanced
 the mirror and raised the reference current by 17.5 % from 4.5 V to 5.5 V on
-the reference's design deck. A w=0.6 l=20 diode keeps 0.21 V to 0.66 V above
-saturation at every corner, and the unit current moves 1.65 % from 4.5 V to
-5.5 V at ss_cold.
+the reference's design deck. With a w=0.6 l=20 diode the unit current moves
+1.65 % from 4.5 V to 5.5 V at ss_cold. The diode does not keep every core
+cascode saturated, as this note first stated. At ss_hot and 4.5 V the
+right-hand core cascode (xmpc_right) has 0.528 V across it against a VDSAT of
+0.512 V, 16 mV of margin (make headroom, schematic, commit 7b22b53), under the
+50 mV that every tail and cascode must keep.
 
 20. Gmin stepping in self-biased loops of 5 V NMOS
 ==================================================
@@ -281,8 +284,13 @@ mV, and a small middle stage follows the first inverter.
 A tail gated from VBN needs about 0.49 V across it, but the pair's common
 source sits near 0.12 V, so the tail ran in triode at 1.1 uA of its 3 uA
 (block deck, tt). Its current grew in the lower-trip state as dec_out rose,
-which made the swing lopsided (+0.24 V and -0.73 V). The tail is gated from the
-stage-2 mirror diode at half its density, and it then saturates at 0.3 V.
+which made the swing lopsided (+0.24 V and -0.73 V). The tail was then gated
+from the stage-2 mirror diode at half its density. This note first said that
+it saturated at 0.3 V, which held only with COMP low. With COMP high its
+drain sits one pair VGS below the mirror diode's gate, and it ran in triode
+(VDS 0.296 V against a VDSAT of 0.433 V at ss_hot and 4.5 V, 0.143 V against
+0.191 V at ff_cold, headroom bench on the schematic at commit 0aed9c9). Note
+53 gives the tail its own diode.
 
 30. Replica width and the narrow-width effect
 =============================================
@@ -472,3 +480,131 @@ turn-off 145.4 us into the run at tt and VIN 5.5 V; with a 10 ns cap the
 stall moved to the end of the drain at ff, -40 C and VIN 5.5 V, where the
 inductor current reaches zero with both diodes off. With a 5 ns cap every
 run of make dimming finished (commit 9ac602a).
+
+48. Standby timer spread over the corners
+=========================================
+
+The first standby timer ran its 2 pF node down from VIN with a 1/320 copy of
+the VBN density, and a strong-PMOS detector tripped about one PMOS threshold
+below VIN. It gave 58.0 us at tt. At 1.25 pF it gave 19.9 us at ss_hot and
+69.4 us at ss_cold (wake bench, schematic comparator), outside the window of
+20 us (the longest drain of the inductor) to 60 us. The timer current itself
+spans 30.8 nA at ss_cold to 83.4 nA at ff_hot (a block run of the reference
+and the timer alone), and the PMOS threshold rises at the cold corners, where
+the current is also lowest. The detector is now a plain inverter near 0.4 VIN
+and the timer capacitor is 0.61 pF. The standby delay is then 20.4 us at
+ss_hot, 21.5 us at ff_hot, 35.7 us at tt, 59.0 us at ff_cold and 60.3 us at
+ss_cold (wake bench, schematic comparator, commit 7b22b53), so the window is
+met with little margin at both ends. At ss_hot the sense drop was 0.69 mV when standby
+began, so the inductor had drained.
+
+49. Wake delay longer than the sensor needs
+===========================================
+
+The first wake delay (0.39 pF run down by a fifth of the VBN density) held
+DRV_EN off for 2.42 us at ss_cold and 2.0 us at ff_cold, over the 2 us of
+standby_wake. In the same runs the sensor and the comparator had settled
+about 0.2 us after RUN rose (ISNS within 1 mV of its final value, COMP high
+throughout). The wake capacitor is now 0.16 pF.
+
+50. Operating point of the wake bench
+=====================================
+
+The wake bench first held DRV_EN high through its operating point, so the IP
+stayed out of standby. The switch was then on at the operating point, and the
+held 0.935 A split between the switch and the current source, which left
+0.40 A in the inductor. DRV_EN is now low at the operating point, as in the
+delay bench, and FORCE_EN (with FORCE_VAL, M10 on) holds the IP out of
+standby until DRV_EN rises. The runt count first measured every rise and
+fall until a measure failed, and signoff rejected the bench for the failed
+measure. The deck now counts the DRV edges from the waveform first and
+measures only edges that exist.
+
+51. Solver stalls in the wake bench at ff_cold
+==============================================
+
+With the kit buffers on the controller nets the wake bench stopped with a
+time step too small at ff_cold, at 3.003 us with a 5 ns cap, at 3.373 us with
+a 2 ns cap (each 3.35 ns after a DIM-low gap began, where the switch also
+reached its upper trip) and at 15.58 us. The first gap now begins at 2.5 us,
+before the first trip at every corner, and the controller nets are driven
+through 50 ohm with 2 ns edges, as in the loop bench's test pins. Every corner
+then finished with a 2 ns cap.
+
+52. HYS and hys_b past the rails
+================================
+
+In the delay bench at ff_hot and VIN 5.5 V HYS rose 331.5 mV above VIN
+(273.2 mV at 4.5 V), because the sel_comp edge coupled through the gate area
+of the long-L HYS NAND (Review of the signed-off core, G3). A short-L NAND
+with a 50 kohm poly resistor into HYS brought HYS to 20 mV, but hys_b, driven
+by a long-L inverter from HYS, then reached 165 mV above VIN and 122 mV below
+ground. The dummy's gate is now driven by a short-L inverter from the NAND
+output through a 100 kohm resistor, so both gate edges are RC edges of about
+5 ns, and hys_b stays within 9 mV of the rails. The upper and lower trip
+delays moved by less than 1 ns (ff_hot, schematic comparator).
+
+53. Enable edge into the drive buffer
+=====================================
+
+With the gated enable from the standby block, the drive buffer's gate node
+rose 104.4 mV above VIN at ss_cold (delay bench, both supplies), 3 ns after
+DRV_EN rose, because the fast enable edge coupled into the NAND output before
+its NMOS pair conducted. The enable's output inverter is now weak (w = 1 um
+and 0.42 um, l = 1 um), and the node stays within 42 mV of VIN.
+
+54. Figures lost to a printed operating point
+=============================================
+
+A debugging `print` of node voltages after an `op` in the iq deck wrote lines
+of the form `v(node) = value`, and signoff then gave the quiescent rows no
+value, although the deck printed iq_ua. Only figures are printed in a bench.
+ngspice's `max` takes two arguments, so the largest value of a vector is taken
+with `vecmax`.
+
+55. Tail and cascode headroom
+=============================
+
+The stage-2 tail cascode had 0.27 V against a VDSAT of 0.51 V at ss_hot and
+4.5 V with COMP high (headroom bench, schematic, commit 0aed9c9), because the
+stage-2 pair's common source sits one pair VSG above the first-stage loads.
+Its margin does not depend on the cascode's size (VBPC plus its threshold
+less the tail node), so the cascode was removed, and the device now serves as
+the stage-2 standby switch. The gain-stage tail of note 29 now copies a
+moderate-inversion diode of its own, fed with 1.5 uA from VBP through a
+cascode on the switched VBPC line. The table below was made by
+`make headroom` on the schematics at commit 7b22b53, and gives for each
+device the worse of the two comparator states (VDS, VDSAT and margin in V).
+Every tail and cascode of the sensor and the comparator keeps at least 66 mV
+(xn3t at ff_cold). The reference's core cascode xmpc_right keeps only 16 mV at
+ss_hot (note 19).
+
+==========  ===========  ==========  =====  ======  ===========  =====  ======
+Block       Device       ss_hot VDS  VDSAT  Margin  ff_cold VDS  VDSAT  Margin
+==========  ===========  ==========  =====  ======  ===========  =====  ======
+reference   xmp_left     1.529       0.933  0.595   0.657        0.453  0.204
+reference   xmpc_left    2.246       0.502  1.744   4.011        0.236  3.775
+reference   xmp_right    1.519       0.933  0.586   0.651        0.453  0.199
+reference   xmpc_right   0.528       0.512  0.016   0.991        0.242  0.749
+reference   xmp_vbn      1.526       0.933  0.593   0.656        0.453  0.203
+reference   xmpc_vbn     1.294       0.505  0.789   3.526        0.237  3.289
+reference   xmp_ncas     3.363       0.933  2.430   4.400        0.453  3.947
+reference   xmp_vbnc     1.105       0.937  0.168   3.506        0.452  3.054
+reference   xmnc_left    0.430       0.080  0.350   0.639        0.042  0.598
+reference   xmnc_right   2.156       0.079  2.077   3.663        0.041  3.622
+reference   xmn_right_a  0.199       0.051  0.147   0.133        0.030  0.103
+reference   xmn_vbp      0.296       0.077  0.219   0.193        0.041  0.152
+reference   xmnc_vbp     2.159       0.079  2.079   3.631        0.041  3.590
+reference   xmn_vbpc     0.295       0.077  0.218   0.193        0.041  0.152
+reference   xmnc_vbpc    0.837       0.080  0.757   3.114        0.041  3.073
+sensor      xmi1c        1.263       0.362  0.901   3.242        0.154  3.088
+sensor      xmi1         1.755       0.773  0.982   0.725        0.362  0.363
+sensor      xmi2c        1.370       0.361  1.009   3.301        0.154  3.147
+sensor      xmi2         1.756       0.773  0.983   0.725        0.362  0.363
+comparator  xp1t         1.585       0.942  0.643   0.679        0.475  0.204
+comparator  xp1c         1.001       0.436  0.565   2.694        0.206  2.488
+comparator  xp2t         1.599       0.942  0.657   3.007        0.475  2.532
+comparator  xp3b         1.651       0.959  0.692   0.715        0.499  0.216
+comparator  xp3bc        2.040       0.461  1.579   3.892        0.221  3.671
+comparator  xn3t         0.288       0.112  0.176   0.128        0.063  0.066
+==========  ===========  ==========  =====  ======  ===========  =====  ======
