@@ -34,6 +34,7 @@ LIMIT_PCT = 4.0
 # Program timing (s) and sense levels (V)
 # ------------------------------------------------------------
 RESET_LOW = (0.2e-6, 1.2e-6)
+DIM_FALL = 0.5e-6
 UPPER_CODE = 2e-6
 SETTLE = 2e-6
 RAMP_V_PER_S = 0.5e3
@@ -84,11 +85,15 @@ def program():
     sense.append((lower_stop, LOWER_RAMP[1]))
     windows.append(Window("lower", now, lower_stop, +1))
 
+    # DIM starts high, so the part is awake at the operating point and the
+    # code arrives well inside the standby delay. With DIM low from the
+    # start the run began in standby, the solver backed up its step at the
+    # clock edges, and the controller lost a TCK edge of the first code.
     # DIM high ends the test mode at once, with no clock.
     release = lower_stop + SETTLE
     channels = {
         "sense": sense,
-        "dim": [(0.0, 0), (release, 0), (release + EDGE, 1)],
+        "dim": [(0.0, 1), (DIM_FALL, 1), (DIM_FALL + EDGE, 0), (release, 0), (release + EDGE, 1)],
         "rstn": [(0.0, 1), (RESET_LOW[0], 1), (RESET_LOW[0] + EDGE, 0), (RESET_LOW[1], 0), (RESET_LOW[1] + EDGE, 1)],
         "tck": clock,
         "tm": data,

@@ -518,7 +518,11 @@ delay bench, and FORCE_EN (with FORCE_VAL, M10 on) holds the IP out of
 standby until DRV_EN rises. The runt count first measured every rise and
 fall until a measure failed, and signoff rejected the bench for the failed
 measure. The deck now counts the DRV edges from the waveform first and
-measures only edges that exist.
+measures only edges that exist. Two more traps were met while these benches
+were written. A debugging `print` of node voltages after an `op` wrote lines
+of the form `v(node) = value`, and signoff then gave the iq rows no value,
+so a bench prints figures only. ngspice's `max` takes two arguments, so the
+largest value of a vector is taken with `vecmax`.
 
 51. Solver stalls in the wake bench at ff_cold
 ==============================================
@@ -553,14 +557,19 @@ DRV_EN rose, because the fast enable edge coupled into the NAND output before
 its NMOS pair conducted. The enable's output inverter is now weak (w = 1 um
 and 0.42 um, l = 1 um), and the node stays within 42 mV of VIN.
 
-54. Figures lost to a printed operating point
-=============================================
+54. Lost clock edge in the tester run
+=====================================
 
-A debugging `print` of node voltages after an `op` in the iq deck wrote lines
-of the form `v(node) = value`, and signoff then gave the quiescent rows no
-value, although the deck printed iq_ua. Only figures are printed in a bench.
-ngspice's `max` takes two arguments, so the largest value of a vector is taken
-with `vecmax`.
+With DIM low from the start, the tester run began in standby, and at tt the
+controller never entered test mode (tester_verdict 0, schematic comparator).
+The sense and TESTOUT stayed still, but the solver backed up its time step 98
+times against 25 for the same run awake, and one TCK edge of the first code
+never reached the controller's RTL, since the co-simulation cannot be taken
+back with a rejected step. Held awake by a forced enable, the same run
+entered test mode. The tester program now starts with DIM high and lets it
+fall at 0.5 us, inside the reset pulse, so the part is awake at the
+operating point and the codes arrive well inside the standby delay. The run
+then gave 209.54 mV and 189.74 mV and a verdict of 1 at tt.
 
 55. Tail and cascode headroom
 =============================
