@@ -257,3 +257,52 @@ The findings and their coverage are listed in the table below.
      - crossings run on the schematic and on the extracted core; on the
        extracted core the lower-trip delay misses only at ss, 105 C with high
        passives (163.5 ns at 4.5 V, 155.5 ns at 5.5 V), listed open
+   * - G2
+     - Nothing powers down with DIM low, and the iq bench gives 51.8 uA at tt
+       and 65.4 uA and 69.4 uA at ss_hot and ff_hot.
+     - Serious
+     - standby_control switches off the sensor's sink cascodes and the
+       comparator's tails, replica and gain node once both enables have been
+       low for 20 us to 60 us, and holds DRV_EN from the drive buffer until
+       the wake delay ends.
+     - quiescent_corners, standby_wake and standby_runts rows
+     - met on the schematic comparator at every corner of the lock: 10.7 uA
+       to 21.2 uA, wake 0.25 us to 1.01 us, no runt (commit 7b22b53); the
+       drawn comparator does not follow yet
+   * - G3
+     - HYS goes 0.33 V above VIN and 0.29 V below ground at ff_hot because
+       the sel_comp edge couples through the long-L HYS NAND.
+     - Serious
+     - Short-L NAND and dummy driver, each followed by a poly resistor into
+       the M10 or dummy gate.
+     - gate_overshoot row
+     - met on the schematic comparator at ss_cold and ff_hot, 43.9 mV to
+       58.5 mV (commit 7b22b53)
+   * - G5
+     - The gain-stage tail is in triode with COMP high, the stage-2 tail
+       cascode has 0.25 V against a VDSAT of 0.52 V at ss_hot, and the
+       reference's core cascode keeps 16 mV.
+     - Moderate
+     - The gain-stage tail copies a diode of its own, and the stage-2 tail
+       has a switch in place of its cascode.
+     - make headroom, table in design note 55
+     - sensor and comparator at least 66 mV at every corner; the reference's
+       core cascode still 16 mV at ss_hot, open
+   * - D1
+     - The delay bench would start in standby, and at ss_cold and 4.5 V a
+       0.79 us wake pushes DRV's rise past its 12 us window.
+     - Serious
+     - FORCE_EN holds the IP out of standby through the delay bench's
+       operating point and falls as DRV_EN rises.
+     - delay and delay_lower rows
+     - met on the schematic comparator, DRV rises at 9.13 us at ss_cold and
+       4.5 V (td_low 87.4 ns)
+   * - D5
+     - Standby on every DIM fall would wake the sensor against a full-scale
+       sense drop, and the wake rows used an empty inductor.
+     - Serious
+     - Standby begins only after the timer, which outlasts the drain, and the
+       wake bench runs DIM-low gaps of 0.2, 1 and 5 us with current flowing.
+     - standby_runts row
+     - met on the schematic comparator at every corner; the DIM glitch and
+       VIN dip board cases are not rerun here
