@@ -505,7 +505,12 @@ The first wake delay (0.39 pF run down by a fifth of the VBN density) held
 DRV_EN off for 2.42 us at ss_cold and 2.0 us at ff_cold, over the 2 us of
 standby_wake. In the same runs the sensor and the comparator had settled
 about 0.2 us after RUN rose (ISNS within 1 mV of its final value, COMP high
-throughout). The wake capacitor is now 0.16 pF.
+throughout). The wake capacitor is now 0.16 pF. Note that the sensor
+wakes with a pulse on ISNS of about 50 ns, 153 mV at ss_cold and 267 mV at
+ff_hot, when the sink cascodes turn on and pull D down. The comparator is
+still starting then, and COMP stayed high in both runs (wake bench with the
+waveform written, schematic comparator, commit 7b22b53). The wake delay, 0.25
+us at ff_hot, must outlast that pulse.
 
 50. Operating point of the wake bench
 =====================================
