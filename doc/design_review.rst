@@ -276,8 +276,8 @@ The findings and their coverage are listed in the table below.
      - Short-L NAND and dummy driver, each followed by a poly resistor into
        the M10 or dummy gate.
      - gate_overshoot row
-     - met on the schematic comparator at ss_cold and ff_hot, 43.9 mV to
-       58.5 mV (commit 7b22b53)
+     - met on the schematic comparator at every corner of the lock at 4.5 V
+       and 5.5 V, 43.9 mV to 61.9 mV (commit 7b22b53)
    * - G5
      - The gain-stage tail is in triode with COMP high, the stage-2 tail
        cascode has 0.25 V against a VDSAT of 0.52 V at ss_hot, and the
