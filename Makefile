@@ -18,7 +18,7 @@ PYTHON  ?= python3
 LOOP_RUN = build/signoff/dip_led_current_sense.sim.loop/spec/loop/$(CORNER)_vdd_5.0
 
 .PHONY: all rtl logic layout m10_loop flow stimulus plot_tools loop sim mismatch delay_terms crossings records \
-        dimming board_cases uvlo_plot signoff test check clean
+        dimming board_cases uvlo_plot headroom signoff test check clean
 
 all: rtl
 
@@ -166,6 +166,13 @@ board_cases: rtl layout
 	$(PYTHON) -m dip_led_current_sense.board_cases simulate build/board_cases -j 3; \
 	$(PYTHON) -m dip_led_current_sense.board_cases report build/board_cases doc/board_cases.rst \
 	  --command "make board_cases"
+
+# Outside CI. VDS against VDSAT of every tail and cascode of the sensor,
+# the comparator and the reference in both comparator states, on the
+# schematics, at one corner (make headroom CORNER=ss_hot).
+headroom: rtl
+	signoff sim $(CONFIG) headroom --corner $(CORNER) --schematic --out build/headroom
+	$(PYTHON) -m dip_led_current_sense.headroom build/headroom
 
 # ------------------------------------------------------------
 # Checks
