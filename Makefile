@@ -5,7 +5,7 @@ CONFIG  ?= signoff/dip_led_current_sense.toml
 CROSSING_CONFIG  = benches/crossings.toml
 CROSSING_CORNERS = ss_cold_hv ff_hot_lv ss_hot_hires_lv ss_hot_hires_hv \
                    ff_cold_lores_lv ff_cold_lores_hv sf_cold_lv fs_hot_hv
-CROSSING_BENCHES = trip testmode delay stability startup iq supply loop
+CROSSING_BENCHES = trip testmode delay stability startup iq supply loop restart uvlo brownout wake
 CROSSING_FLAGS  ?=
 CROSSING_DOC    ?= doc/crossings.rst
 RECORD_CONFIG    = benches/records.toml

@@ -52,27 +52,57 @@ save v(vin) v(cs) v(drv) v(half) v(xdut.comp) v(xdut.hys) v(xdut.xcomp.hys_b)
 
 * Each .dc point of this circuit needs gmin stepping, so each trip is found by
 * a coarse sweep of 2 mA steps over 206 to 214 mV (186 to 194 mV for the
-* lower trip) and then a fine one of 0.1 mA around it.
+* lower trip) and then a fine one of 0.1 mA around it. A fine sweep whose
+* first point lost its operating point (ff_hot at 5.5 V) reads a trip far
+* outside the coarse step, and is then run the other way.
 
 * static upper trip, M10 forced on
 dc ihold 1.03 1.07 0.002
+let sense = v(vin) - v(cs)
 meas dc coarse_high when v(xdut.comp)=v(half) fall=1
+meas dc coarse_sense find sense when v(xdut.comp)=v(half) fall=1
+set coarse_sense = "$&coarse_sense"
 let fine_start = coarse_high - 0.002
 let fine_stop = coarse_high + 0.002
-dc ihold $&fine_start $&fine_stop 0.0001
+set fine_start = "$&fine_start"
+set fine_stop = "$&fine_stop"
+dc ihold $fine_start $fine_stop 0.0001
 let sense = v(vin) - v(cs)
 meas dc static_high find sense when v(xdut.comp)=v(half) fall=1
+if abs(static_high - $coarse_sense) > 0.0005
+  dc ihold $fine_stop $fine_start -0.0001
+  let sense = v(vin) - v(cs)
+  meas dc static_high find sense when v(xdut.comp)=v(half) rise=1
+end
+if abs(static_high - $coarse_sense) > 0.0005
+  echo "delay: the fine sweep of the upper trip lost its operating point"
+  quit 1
+end
 set static_high = "$&static_high"
 
 * static lower trip, M10 forced off
 alter vforce_val dc=0
 dc ihold 0.97 0.93 -0.002
+let sense = v(vin) - v(cs)
 meas dc coarse_low when v(xdut.comp)=v(half) rise=1
+meas dc coarse_sense find sense when v(xdut.comp)=v(half) rise=1
+set coarse_sense = "$&coarse_sense"
 let fine_start = coarse_low + 0.002
 let fine_stop = coarse_low - 0.002
-dc ihold $&fine_start $&fine_stop -0.0001
+set fine_start = "$&fine_start"
+set fine_stop = "$&fine_stop"
+dc ihold $fine_start $fine_stop -0.0001
 let sense = v(vin) - v(cs)
 meas dc static_low find sense when v(xdut.comp)=v(half) rise=1
+if abs(static_low - $coarse_sense) > 0.0005
+  dc ihold $fine_stop $fine_start 0.0001
+  let sense = v(vin) - v(cs)
+  meas dc static_low find sense when v(xdut.comp)=v(half) fall=1
+end
+if abs(static_low - $coarse_sense) > 0.0005
+  echo "delay: the fine sweep of the lower trip lost its operating point"
+  quit 1
+end
 set static_low = "$&static_low"
 
 * normal mode on the inductor's ramp
