@@ -935,6 +935,9 @@ set bottom [device_row xl $c_x [expr {$bottom - 3.0}] {
         {xn9b  nfet_g5v0d10v5 1    0.5  1 {sel_comp   nand9     GND}}
         {xn10  nfet_g5v0d10v5 0.5  0.5  1 {hys_drive  GND       hys_b_drive}}
         {xn11  nfet_g5v0d10v5 0.5  0.5  1 {RUN        GND       run_b}}
+        {xn6c  nfet_g5v0d10v5 3      5  1 {force_en_b GND       GND}}
+        {xn7c  nfet_g5v0d10v5 3      5  1 {sel_force  GND       GND}}
+        {xn8c  nfet_g5v0d10v5 2      5  1 {sel_comp   GND       GND}}
         {xn3b  nfet_g5v0d10v5 4      2  2 {gain_bias  gain_bias GND       gain_bias}}
     }}
 }]

@@ -160,6 +160,16 @@ xp8b  sel_comp COMP       VIN   VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.
 xn8a  sel_comp force_en_b nand8 GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn8b  nand8    COMP       GND   GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* Select hold capacitors
+* The select nodes stand still in normal mode behind small drivers. An
+* edge beside them kicked sel_force 0.19 V past VIN at a trip, and the
+* force_en_b edge kicked sel_comp 0.58 V past it and COMP 0.13 V as test
+* mode ended (ff_hot). Gate capacitors hold them and slow the force_en_b
+* and sel_force edges.
+xn6c  GND force_en_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=5 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ about 45 fF
+xn7c  GND sel_force  GND GND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=5 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ about 45 fF
+xn8c  GND sel_comp   GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ about 30 fF, 2 ns more on HYS
+
 * The M10 gate edge is slowed by a poly resistor after a short-L NAND.
 * A fast opening edge on the wide switch kicks ISNS down and can re-trip
 * the comparator. Long-L NAND devices slowed it before, but the sel_comp

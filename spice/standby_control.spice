@@ -80,6 +80,11 @@ xmn_gate_b gate_mid ready  GND      GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 a
 xmp_gate_c DRV_EN_RUN gate_b VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1    l=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
 xmn_gate_c DRV_EN_RUN gate_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
+* The fast fall of gate_b at a wake kicked DRV_EN_RUN 0.11 V below ground
+* through the output devices (delay bench, ss_cold). A PMOS gate
+* capacitor to VIN, inverted while the node is low, holds it.
+xmp_gate_hold VIN DRV_EN_RUN VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ about 25 fF
+
 * ------------------------------------------------------------
 * Sensor sink cascode line
 * ------------------------------------------------------------
