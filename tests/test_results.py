@@ -61,3 +61,16 @@ def test_readme_needs_its_markers():
         results.replace_between("no markers here", "| table |")
     text = f"head\n{results.BEGIN}\nold\n{results.END}\ntail"
     assert results.replace_between(text, "new") == f"head\n{results.BEGIN}\nnew\n{results.END}\ntail"
+
+
+def test_corner_table_takes_the_worst_value_at_each_corner():
+    rows = results.read_rows()
+    for row in rows:
+        if row.name in results.CORNER_ROWS:
+            row.values = [("tt", 1.0), ("ss_cold", 2.0)]
+    wake = next(row for row in rows if row.name == "standby_wake")
+    wake.values = [("tt", 0.5), ("tt", 1.5)]
+    table = results.by_corner(rows, "a test run")
+    assert "not measured" in table
+    block = table.split(wake.about)[1].split("* -")[0]
+    assert "1.5" in block and "0.5" not in block
