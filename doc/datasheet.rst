@@ -219,7 +219,7 @@ falls. It then sends A5 01, ramps from 204 mV to 176 mV and reads the lower
 trip where TESTOUT rises, and raises DIM to leave the test mode. The average
 current is predicted at VIN 4.5 V, 5.0 V and 5.5 V as the static mean of the
 two readings plus the model's delay term at that VIN (model/delay_terms.toml,
-from the model bench at tt: -2.82 mA, -2.52 mA and -2.08 mA). A part passes
+from the model bench at tt: -2.88 mA, -2.59 mA and -2.14 mA). A part passes
 only if all three predictions lie within 4 % of 1 A. A missing, inverted or
 unreadable reading fails the part.
 
@@ -392,4 +392,4 @@ The items below are open in the sign-off's list and are printed by CI.
   stretch goal of 40 uA.
 - The production test case of a part at 203.0 mV and 183.2 mV is expected to
   fail, but with the delay terms of the circuit as built it is predicted at
-  0.9627 A and passes, so the case stays as a listed miss.
+  0.9626 A and passes, so the case stays as a listed miss.

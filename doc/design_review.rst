@@ -143,8 +143,8 @@ The findings and their coverage are listed in the table below.
        all three lie within 4 %. The borderline part above is a test case.
      - Python tester and its tests
      - tester_verdict met at every corner in the CI run recorded in the
-       README. With the delay terms of the circuit as built (-2.82 mA at VIN
-       4.5 V) the borderline part is predicted at 0.9627 A and passes, so its
+       README. With the delay terms of the circuit as built (-2.88 mA at VIN
+       4.5 V) the borderline part is predicted at 0.9626 A and passes, so its
        test stays as a listed miss in signoff/pending
    * - F1
      - The first reference spans 4.7 to 1 over the crossings: 22.08 uA at ss,
