@@ -183,6 +183,7 @@ proc start_cell {name} {
     set ::devices [dict create]
     set ::tracks  [dict create]
     set ::spines  [dict create]
+    set ::shield_tracks {}
 }
 
 proc track {id net y} {
@@ -434,9 +435,52 @@ proc quad {prefix x top w l a b dummy ring} {
 # Nets in the listed order first, then the rest as they came
 proc arranged {nets order} {
     set result {}
-    foreach net $order {if {$net in $nets} {lappend result $net}}
+    foreach net $order {
+        if {$net in $nets || [string index $net 0] eq "+"} {lappend result $net}
+    }
     foreach net $nets {if {$net ni $result} {lappend result $net}}
     return $result
+}
+
+proc row_track {prefix net y} {
+    if {[string index $net 0] ne "+"} {
+        track ${prefix}_$net $net $y
+        return
+    }
+    set id ${prefix}_shield[llength $::shield_tracks]
+    track $id [string range $net 1 end] $y
+    lappend ::shield_tracks $id
+}
+
+# Shield tracks run as far as the tracks on either side of them, out to
+# those tracks' spines.
+proc extend_shields {} {
+    foreach id $::shield_tracks {
+        set y [track_y $id]
+        dict for {other t} $::tracks {
+            if {$other eq $id || abs([dict get $t y] - $y) > 0.85} {continue}
+            if {[dict get $t x1] > [dict get $t x2]} {continue}
+            set net [dict get $t net]
+            reach $id [dict get $t x1]
+            reach $id [expr {[dict exists $::spines $net] ? [dict get $::spines $net x] : [dict get $t x2]}]
+        }
+    }
+}
+
+# Vertical metal3 shield over the span of the spines of the listed nets,
+# tied to a track of its net
+proc shield_spine {x nets id} {
+    set y1 [track_y $id]
+    set y2 $y1
+    dict for {other t} $::tracks {
+        if {[dict get $t net] in $nets} {
+            set y1 [expr {min($y1, [dict get $t y])}]
+            set y2 [expr {max($y2, [dict get $t y])}]
+        }
+    }
+    rect metal3 [expr {$x - 0.2}] [expr {$y1 - 0.4}] [expr {$x + 0.2}] [expr {$y2 + 0.4}]
+    via2 $x [track_y $id]
+    reach $id $x
 }
 
 # Row of devices in guard rings side by side, gate tracks above and
@@ -444,7 +488,9 @@ proc arranged {nets order} {
 # {ring_kind ring_net devices}, and each device {name type w l nf nets},
 # where nets holds the gate, then the strips from left to right. The
 # tracks follow the order in which their nets first come, unless the
-# two order lists give them. Returns the bottom of the rings.
+# two order lists give them. An entry +NET in an order list is a shield
+# track of the static NET, tied only at its spine. Returns the bottom of
+# the rings.
 proc device_row {prefix x top groups {gate_order {}} {strip_order {}}} {
     set gates {}
     set nets  {}
@@ -471,10 +517,10 @@ proc device_row {prefix x top groups {gate_order {}} {strip_order {}}} {
     set nets  [arranged $nets $strip_order]
 
     set y [expr {$top - 1.2}]
-    foreach net $gates {track ${prefix}_g_$net $net $y; set y [expr {$y - 0.8}]}
+    foreach net $gates {row_track ${prefix}_g $net $y; set y [expr {$y - 0.8}]}
     set row [expr {$y - $pad_top}]
     set y [expr {$row + $diff_bottom - 1.2}]
-    foreach net $nets {track ${prefix}_s_$net $net $y; set y [expr {$y - 0.8}]}
+    foreach net $nets {row_track ${prefix}_s $net $y; set y [expr {$y - 0.8}]}
     set bottom $y
 
     foreach group $groups {
@@ -814,6 +860,13 @@ head xr10 0 top m10_hysb
 set bottom [quad xi $c_x [expr {$r_bottom - 5.0}] 25 4 {ISNS tail1 pre_sense} {REF tail1 pre_ref} VIN VIN]
 
 # Stage-1 tail, gain bias, standby switches and select logic
+# The select nets run out to their spines between shield tracks, since
+# the select nodes are light and an edge on one kicked its neighbours
+# past the rails.
+set select_p_gates  {VBP vbpc_run FORCE_EN +VIN force_en_b +VIN sel_force +VIN COMP +VIN
+                     sel_comp +VIN hys_drive +VIN FORCE_VAL run_b RUN}
+set select_p_strips {VIN tail1_c tail1 gain_bias_c gain_bias VBPC vbpc_run run_b +VIN
+                     force_en_b +VIN sel_force +VIN sel_comp +VIN hys_drive +VIN hys_b_drive +VIN}
 set bottom [device_row xf $c_x [expr {$bottom - 3.0}] {
     {n VIN {
         {xp1t  pfet_g5v0d10v5 10   10  1 {VBP        VIN         tail1_c}}
@@ -832,7 +885,7 @@ set bottom [device_row xf $c_x [expr {$bottom - 3.0}] {
         {xp9b  pfet_g5v0d10v5  1  0.5  1 {sel_comp   VIN         hys_drive}}
         {xp10  pfet_g5v0d10v5  1  0.5  1 {hys_drive  VIN         hys_b_drive}}
     }}
-}]
+} $select_p_gates $select_p_strips]
 
 # ------------------------------------------------------------
 # Stage 2, gain stage and output inverters
@@ -922,6 +975,10 @@ strap_resistors xrg
 # ------------------------------------------------------------
 # Stage-1 loads, select logic and gain bias
 # ------------------------------------------------------------
+set select_n_gates  {pre_sense pre_ref +GND FORCE_EN +GND force_en_b +GND sel_force +GND COMP +GND
+                     sel_comp +GND hys_drive +GND FORCE_VAL RUN gain_bias}
+set select_n_strips {GND pre_sense pre_ref +GND force_en_b +GND sel_force +GND sel_comp +GND
+                     hys_drive +GND hys_b_drive +GND nand7 nand8 nand9 run_b gain_bias}
 set bottom [device_row xl $c_x [expr {$bottom - 3.0}] {
     {p GND {
         {xn1s  nfet_g5v0d10v5 4     10  1 {pre_sense  GND       pre_sense}}
@@ -940,7 +997,7 @@ set bottom [device_row xl $c_x [expr {$bottom - 3.0}] {
         {xn8c  nfet_g5v0d10v5 2      5  1 {sel_comp   GND       GND}}
         {xn3b  nfet_g5v0d10v5 4      2  2 {gain_bias  gain_bias GND       gain_bias}}
     }}
-}]
+} $select_n_gates $select_n_strips]
 
 # Local spines of the output chain
 # The first inverter, the replica and the Schmitt stage sit at the right
@@ -970,9 +1027,27 @@ spine comp_b   [expr {$chain_x + 2.5}]
 set ports {VIN GND VBP VBPC VBN REF ISNS FORCE_EN FORCE_VAL RUN COMP HYS}
 set x -1e9
 dict for {id t} $tracks {set x [expr {max($x, [dict get $t x2])}]}
-spines_from [expr {$x + 3.0}] [list VIN GND pre_sense pre_ref VBP VBPC VBN REF ISNS \
-    FORCE_EN FORCE_VAL RUN COMP hys_drive HYS tail1 force_en_b trip_ref sel_force gain_out \
-    dec_out comp_b sel_comp hys_b_drive gain_mir gain_inv dec_mirror]
+set x [expr {$x + 3.0}]
+set select_spines {VIN GND pre_sense pre_ref VBP VBPC VBN REF ISNS FORCE_VAL FORCE_EN RUN
+                   force_en_b +GND sel_force run_b COMP +GND sel_comp gain_bias hys_drive +GND
+                   hys_b_drive HYS tail1}
+foreach net $select_spines {
+    if {[string index $net 0] ne "+"} {spine $net $x}
+    set x [expr {$x + 1.0}]
+}
+spines_from $x {vbpc_run gain_mir gain_inv dec_mirror}
+
+# Select spine shields
+# Each shield spans the spines on either side of it.
+set k 0
+foreach net $select_spines {
+    if {$net eq "+GND"} {
+        set x [dict get $spines [lindex $select_spines [expr {$k - 1}]] x]
+        shield_spine [expr {$x + 1.0}] [lrange $select_spines [expr {$k - 1}] [expr {$k + 1}]] xl_s_GND
+    }
+    incr k
+}
+extend_shields
 
 finish_cell $ports
 write_cell
