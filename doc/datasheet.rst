@@ -377,7 +377,9 @@ placed so that the rows line up. Every tap ring and tap bar is strapped in
 metal1 with an mcon every 0.5 um, and sensor_output has its own substrate ring
 on GND. M10 and its dummy stand over R5's heads, joined to them by metal1
 alone, and their gate resistors stand beside them, so HYS and hys_b end at the
-switch. The drawn core passes DRC and LVS in the analog sign-off configuration.
+switch. The comparator's select nets run to their spines between VIN and GND
+shield tracks and shield spines. The drawn core passes DRC and LVS in the
+analog sign-off configuration.
 
 .. image:: plots/core_layout.png
 

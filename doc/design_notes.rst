@@ -927,3 +927,59 @@ top level. A deck copied from the run folder and run by hand failed with
 "could not find a valid modelname" on the power switch, because signoff runs
 ngspice in its HSPICE compatibility mode, where the kit's scale of 1e-6
 applies. The deck ran with ``set ngbehavior=hsa`` in a .spiceinit beside it.
+
+63. Couplings of the select logic
+=================================
+
+The select logic drove long-L gates when it was drawn, and its nodes now
+drive short-L gates, so they are light. Its tracks ran side by side from
+the xf and xl rows out to adjacent spines, about 50 um of track and 120 um of
+spine for each pair. In the delay bench at ff_hot and VIN 4.5 V on the
+extracted core of commit e293a86, sel_force rose 133 mV above VIN at the
+upper trip and sel_comp 354 mV above VIN as test mode ended. Every select
+track now runs out to its spine between VIN shield tracks (xf row) or GND
+shield tracks (xl row), and a GND shield spine or a static spine stands
+between every two select spines. The shield tracks are tied at their own
+spine only. The couplings from the C-only extraction of the models
+configuration are given below, before at commit e293a86 and after at commit
+bba05a6.
+
+======================  ==========  =========
+Nets                    Before      After
+======================  ==========  =========
+sel_comp, sel_force     23.66 fF    0.44 fF
+force_en_b, sel_force   19.67 fF    0.44 fF
+COMP, force_en_b        8.17 fF     0.34 fF
+COMP, sel_force         7.65 fF     0.68 fF
+COMP, RUN               8.46 fF     0.28 fF
+COMP, hys_drive         8.33 fF     0.12 fF
+sel_comp, hys_drive     12.66 fF    1.24 fF
+sel_comp, hys_b_drive   9.66 fF     0.19 fF
+FORCE_VAL, force_en_b   8.25 fF     0.36 fF
+force_en_b, pre_ref     5.10 fF     0.25 fF
+======================  ==========  =========
+
+The shields add wiring to the select nets. COMP carries 57.1 fF (50.8 fF
+before), hys_drive 87.4 fF (64.2 fF), and pre_sense and pre_ref 120.5 and
+114.8 fF (116.5 and 110.5 fF). The largest excursions past a rail in the
+delay bench with the extracted core of commit bba05a6 are given below, with
+the delays. The ff_hot run was at VIN 5.5 V and the ss_cold run at 4.5 V.
+
+=========================  =============  =============  ==============
+Node                       ff_hot before  ff_hot after   ss_cold after
+=========================  =============  =============  ==============
+COMP                       85.4 mV        7.4 mV         8.1 mV
+sel_comp                   354.1 mV       7.7 mV         13.0 mV
+sel_force                  133.4 mV       17.1 mV        16.2 mV
+force_en_b                 83.6 mV        23.0 mV        16.9 mV
+hys_drive                  50.9 mV        11.8 mV        16.2 mV
+drive buffer gated node    25.0 mV        25.0 mV        17.2 mV
+td_ns                      115.24 ns      115.42 ns      125.51 ns
+td_low_ns                  121.34 ns      121.78 ns      135.87 ns
+gate_overshoot             85.35 mV       28.58 mV       47.32 mV
+=========================  =============  =============  ==============
+
+The excursions were read from a waveform file written by a scratch copy of
+the delay bench. COMP made one clean edge at each trip at both corners, as
+before. The lower-trip delay at ss_cold and 4.5 V moved from 135.5 ns to
+135.9 ns with the heavier COMP.
