@@ -931,10 +931,9 @@ applies. The deck ran with ``set ngbehavior=hsa`` in a .spiceinit beside it.
 63. Couplings of the select logic
 =================================
 
-The select logic drove long-L gates when it was drawn, and its nodes now
-drive short-L gates, so they are light. Its tracks ran side by side from
+The select logic drives short-L gates, so its nodes are light. Its tracks ran side by side from
 the xf and xl rows out to adjacent spines, about 50 um of track and 120 um of
-spine for each pair. In the delay bench at ff_hot and VIN 4.5 V on the
+spine for each pair. In the delay bench at ff_hot and VIN 5.5 V on the
 extracted core of commit e293a86, sel_force rose 133 mV above VIN at the
 upper trip and sel_comp 354 mV above VIN as test mode ended. Every select
 track now runs out to its spine between VIN shield tracks (xf row) or GND
