@@ -960,25 +960,26 @@ force_en_b, pre_ref     5.10 fF     0.25 fF
 
 The shields add wiring to the select nets. COMP carries 57.1 fF (50.8 fF
 before), hys_drive 87.4 fF (64.2 fF), and pre_sense and pre_ref 120.5 and
-114.8 fF (116.5 and 110.5 fF). The largest excursions past a rail in the
-delay bench with the extracted core of commit bba05a6 are given below, with
-the delays. The ff_hot run was at VIN 5.5 V and the ss_cold run at 4.5 V.
+114.8 fF (116.5 and 110.5 fF). The largest excursions past either rail in
+the delay bench with the extracted core are given below, before at commit
+e293a86 and after at commit bba05a6, with the delays. The ff_hot runs were at
+VIN 5.5 V and the ss_cold runs at 4.5 V.
 
-=========================  =============  =============  ==============
-Node                       ff_hot before  ff_hot after   ss_cold after
-=========================  =============  =============  ==============
-COMP                       85.4 mV        7.4 mV         8.1 mV
-sel_comp                   354.1 mV       7.7 mV         13.0 mV
-sel_force                  133.4 mV       17.1 mV        16.2 mV
-force_en_b                 83.6 mV        23.0 mV        16.9 mV
-hys_drive                  50.9 mV        11.8 mV        16.2 mV
-drive buffer gated node    25.0 mV        25.0 mV        17.2 mV
-td_ns                      115.24 ns      115.42 ns      125.51 ns
-td_low_ns                  121.34 ns      121.78 ns      135.87 ns
-gate_overshoot             85.35 mV       28.58 mV       47.32 mV
-=========================  =============  =============  ==============
+=========================  ========  ========  ========  ========
+Node or figure             ff_hot    ff_hot    ss_cold   ss_cold
+                           before    after     before    after
+=========================  ========  ========  ========  ========
+COMP                       85.4 mV   7.4 mV    66.4 mV   8.1 mV
+sel_comp                   354.1 mV  7.7 mV    331.7 mV  13.0 mV
+sel_force                  133.4 mV  17.1 mV   107.1 mV  16.2 mV
+force_en_b                 83.6 mV   23.0 mV   91.1 mV   16.9 mV
+hys_drive                  50.9 mV   11.8 mV   58.3 mV   16.2 mV
+drive buffer gated node    25.0 mV   25.0 mV   17.2 mV   17.2 mV
+gate_overshoot             85.35 mV  28.58 mV  66.37 mV  47.32 mV
+td_ns                      115.24    115.42    124.85    125.51
+td_low_ns                  121.34    121.78    135.58    135.87
+=========================  ========  ========  ========  ========
 
 The excursions were read from a waveform file written by a scratch copy of
-the delay bench. COMP made one clean edge at each trip at both corners, as
-before. The lower-trip delay at ss_cold and 4.5 V moved from 135.5 ns to
-135.9 ns with the heavier COMP.
+the delay bench. COMP made one clean edge at each trip in every run. The
+lower-trip delay at ss_cold moved by 0.3 ns with the heavier COMP.

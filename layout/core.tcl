@@ -1028,10 +1028,10 @@ set ports {VIN GND VBP VBPC VBN REF ISNS FORCE_EN FORCE_VAL RUN COMP HYS}
 set x -1e9
 dict for {id t} $tracks {set x [expr {max($x, [dict get $t x2])}]}
 set x [expr {$x + 3.0}]
-set select_spines {VIN GND pre_sense pre_ref VBP VBPC VBN REF ISNS FORCE_VAL FORCE_EN RUN
+set spine_order {VIN GND pre_sense pre_ref VBP VBPC VBN REF ISNS FORCE_VAL FORCE_EN RUN
                    force_en_b +GND sel_force run_b COMP +GND sel_comp gain_bias hys_drive +GND
                    hys_b_drive HYS tail1}
-foreach net $select_spines {
+foreach net $spine_order {
     if {[string index $net 0] ne "+"} {spine $net $x}
     set x [expr {$x + 1.0}]
 }
@@ -1040,10 +1040,10 @@ spines_from $x {vbpc_run gain_mir gain_inv dec_mirror}
 # Select spine shields
 # Each shield spans the spines on either side of it.
 set k 0
-foreach net $select_spines {
+foreach net $spine_order {
     if {$net eq "+GND"} {
-        set x [dict get $spines [lindex $select_spines [expr {$k - 1}]] x]
-        shield_spine [expr {$x + 1.0}] [lrange $select_spines [expr {$k - 1}] [expr {$k + 1}]] xl_s_GND
+        set x [dict get $spines [lindex $spine_order [expr {$k - 1}]] x]
+        shield_spine [expr {$x + 1.0}] [lrange $spine_order [expr {$k - 1}] [expr {$k + 1}]] xl_s_GND
     }
     incr k
 }
