@@ -126,22 +126,30 @@ switching frequency runs from about 125 kHz to 210 kHz at tt.
 -------------------------
 
 The bias reference is a beta multiplier with its pair in weak inversion, so
-its current stays within 0.6 and 1.7 times nominal over the corners, and its
-start-up branch turns off once the reference runs. After a 10 us VIN ramp
-DRV goes high within about 8 us. A VDD18-present monitor in the VIN domain
-clamps every level shifter's output low while VDD18 is absent, so DRV stops
-within 1 us when VDD18 collapses and never pulses during a VIN ramp without
-VDD18.
+its current stays within 0.6 and 1.7 times nominal over the corners. Its
+start-up senses the core's own current: a small copy of the core's NMOS
+current holds a start node at ground while the core runs, and when that
+current is zero a chain of PMOS diodes lifts the node and two small devices
+pull the core's PMOS gates down. It rests on no leakage, so a core stopped
+with VIN present restarts within a few microseconds at every corner (the
+restart row, with gmin at 1e-15), and the pull devices carry no current once
+the core runs. The chain draws 13.7 nA at worst (ff, 105 C, 5.5 V). After a
+10 us VIN ramp DRV goes high within about 11 us, once VIN has passed the
+lockout's threshold. A VDD18-present monitor in the VIN domain clamps every
+level shifter's output low while VDD18 is absent, so DRV stops within 1 us
+when VDD18 collapses and never pulses during a VIN ramp without VDD18.
 
 4.3 PWM dimming
 ---------------
 
-While DIM is low DRV is held low and the inductor drains to zero in 14.6 us to
-17.7 us. After DIM rises the current must climb from zero to the first trip
+While DIM is low DRV is held low and the inductor drains to zero in about 15 us
+to 18 us. After DIM rises the current must climb from zero to the first trip
 before regulation starts, so a DIM pulse shorter than the minimum DIM-high
-time t_min delivers less than its share. t_min is 32.0 us at tt and VIN
-5.0 V, and 50.0 us at worst (ss, -40 C, VIN 4.5 V). The table gives t_min
-at each corner of the lock from ``make dimming`` (commit 9ac602a).
+time t_min delivers less than its share. A DIM-low time longer than the
+standby timer adds the wake delay. t_min is 32.53 us at tt and VIN 5.0 V, and
+50.99 us at worst (ss, -40 C, VIN 4.5 V), 0.51 us and 1.02 us more than
+without standby. The table gives t_min at each corner of the lock from
+``make dimming`` at commit e293a86.
 
 .. list-table::
    :header-rows: 1
@@ -150,20 +158,20 @@ at each corner of the lock from ``make dimming`` (commit 9ac602a).
      - t_min at VIN 4.5 V (us)
      - t_min at VIN 5.5 V (us)
    * - tt
-     - 44.58
-     - 25.07
+     - 45.06
+     - 25.60
    * - ss_cold
-     - 49.97
-     - 26.67
+     - 50.99
+     - 27.79
    * - ss_hot
-     - 39.60
-     - 23.41
+     - 39.95
+     - 23.75
    * - ff_cold
-     - 49.85
-     - 26.62
+     - 50.62
+     - 27.47
    * - ff_hot
-     - 39.50
-     - 23.38
+     - 39.83
+     - 23.70
 
 The average LED current against DIM duty at 1 kHz and 10 kHz is shown
 below. It is composed from one transistor run of a 1000 us DIM pulse and its
@@ -173,6 +181,47 @@ The first peak after DIM rises is within 0.01 mA of the later ones, with no
 runt pulse.
 
 .. image:: plots/dimming.png
+
+4.4 Under-voltage lockout
+-------------------------
+
+DRV is COMP and DRV_EN and VIN_OK. The lockout compares VIN/20, from twenty
+equal res_high_po segments, with REF on a PMOS-input comparator, so the
+threshold is as accurate as REF and a resistor ratio. A small segment shorted
+while VIN_OK is low gives the hysteresis. VIN_OK rises near 4.2 V and falls
+about 0.3 V lower, and the lockout draws 1.2 uA to 1.9 uA from VIN. VIN_OK
+stays low wherever the lockout's own bias has not started, and a floor from
+the bias holds it low below 2.0 V to 2.9 V, so a REF that is still rising
+cannot open it at low VIN. With REF absent the comparator holds COMP low, so
+DRV does not pulse either. The thresholds, the stop after a fall of VIN and
+the resume after a brown-out to 1.0 V are given at each corner of the lock
+below, from the CI run recorded in the README.
+
+.. include:: supply_modes.rst
+
+The figure shows VIN, VIN_OK and DRV on the lockout's slow ramp at tt, with a
+sense drop below the lower trip so that COMP asks for the switch
+(``make uvlo_plot``). VIN rises at 10 mV/us through the threshold and falls
+back through the lower one.
+
+.. image:: plots/uvlo_tt.png
+
+On a fast dip the lockout lags VIN by about 0.5 us (VIN from 5.0 V to 2.5 V
+in 1 us at tt: VIN_OK falls at 2.65 V), and DRV follows VIN_OK within 3 ns.
+The board cases are in doc/board_cases.rst (``make board_cases``).
+
+4.5 Standby
+-----------
+
+Once DRV_EN and FORCE_EN have both been low for 20 us to 60 us, which is
+longer than the inductor takes to drain, the sensor's sink cascodes and the
+comparator's tails, threshold replica and gain node are switched off. The
+reference, the lockout, the VDD18 monitor and the level shifters stay on, and
+the quiescent current falls to the figures of the table above. A shorter
+DIM-low gap leaves everything on, so the sensor never wakes against a
+full-scale sense drop. When DIM rises, DRV is held low for a wake delay of
+0.25 us to 1.0 us while the sensor and the comparator settle, and then rises
+once with no runt. Test mode keeps everything on.
 
 5. Test mode
 ============
@@ -352,6 +401,10 @@ The figures of this datasheet were made with a 0.2 ohm sense resistor, a
 3.2 V at 1 A and 27 C, a 5 V NMOS switch of about 0.08 ohm with a tapered
 driver on VIN, and VIN through 20 mohm with 10 uF.
 
+The IP has no open-LED flag. With the LED open the sense current is zero, so
+COMP asks for the switch and DRV stays high, and the board must clamp the LED
+terminals against the inductor's voltage.
+
 10. Test controller
 ===================
 
@@ -390,8 +443,6 @@ The items below are open in the sign-off's list and are printed by CI.
 
 - The lower-trip delay misses 150 ns at the crossing ss, 105 C with high
   passives (163.5 ns at VIN 4.5 V).
-- The quiescent current is 51.8 uA at tt, under the 80 uA limit but over the
-  stretch goal of 40 uA.
 - The production test case of a part at 203.0 mV and 183.2 mV is expected to
   fail, but with the delay terms of the circuit as built it is predicted at
   0.9626 A and passes, so the case stays as a listed miss.

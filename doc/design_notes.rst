@@ -983,3 +983,44 @@ td_low_ns                  121.34    121.78    135.58    135.87
 The excursions were read from a waveform file written by a scratch copy of
 the delay bench. COMP made one clean edge at each trip in every run. The
 lower-trip delay at ss_cold moved by 0.3 ns with the heavier COMP.
+
+64. Fine trip sweep that lost its operating point
+=================================================
+
+With the lockout and standby in the IP, the first point of the delay bench's
+fine sweep of the upper trip at ff_hot and VIN 5.5 V failed dynamic gmin
+stepping, true gmin stepping and source stepping, and ngspice took a
+transient operating point instead. The sweep then read a static upper trip of
+150.2 mV, so the ramp never crossed it and the bench gave no figure (commit
+b316eec). The coarse sweep now also records the sense drop at its crossing,
+and a fine sweep whose trip lies more than 0.5 mV from it is run again the
+other way; a second miss stops the deck. The sweep run downward gave
+209.28 mV at ff_hot and 5.5 V (commit 9fda1e1). Each trip is held in a
+control variable, because a vector made by ``let`` is not seen after the next
+analysis.
+
+65. Select nodes kicked past the rails
+======================================
+
+The delay bench holds FORCE_EN high through its operating point and lets it
+fall as DRV_EN rises. With the short-L HYS NAND the select nodes are light,
+and the extracted core at commit b316eec gave COMP 102 mV above VIN at
+ss_cold and 4.5 V (133 mV at ff_hot and 5.5 V), over the 100 mV of the
+gate_overshoot row. The same runs, with the select nodes saved, gave sel_comp
+542 mV and 581 mV above VIN as test mode ended, sel_force 156 mV and 189 mV
+above VIN at the upper trip, force_en_b 87 mV and 98 mV, and DRV_EN_RUN 110 mV
+below ground at the wake. Two attempts were made.
+
+1. Gate capacitors of about 45 fF on force_en_b and sel_force and 30 fF on
+   sel_comp (xn6c, xn7c, xn8c), and a PMOS gate capacitor of about 25 fF from
+   DRV_EN_RUN to VIN (commit e293a86). COMP fell to 87 mV at ff_hot and 66 mV
+   at ss_cold, but sel_comp stayed at 350 mV and sel_force at 133 mV, because
+   the kicks came from 20 fF to 24 fF of wiring between the select nets.
+2. Shields between the select tracks and spines (design note 63, commit
+   bba05a6), with the capacitors kept. Every select node and COMP then stayed
+   within 23 mV of the rails at both corners.
+
+With both changes, a scratch copy of the delay bench at ss_cold and 4.5 V on
+commit 18b994f that saves the select nodes gave DRV_EN_RUN 54.0 mV below
+ground, RUN 25.7 mV above VIN and every select node and COMP within 17 mV of
+the rails (gate_overshoot 47.3 mV, from a node of the row other than COMP).

@@ -8,7 +8,11 @@ with a failing case, and the plan was fixed before the first circuit. A second
 reading of the plan later added finding S1. The first circuit was then reviewed
 as built, with its benches run at the crossings of the specification's ranges
 (findings F1 to F8), and the plan as changed by that review was read once more
-(findings C1 to C3). The table lists each finding with its severity, its fix,
+(findings C1 to C3). The signed-off core was reviewed again with its
+netlists, layout script and benches, and with the whole converter run through
+board events (findings G1 to G8, B1 and B2), and the plan for the supply and
+mode changes was read once more (findings D1 to D5, of which D4 belongs to the
+analog dimming step). The table lists each finding with its severity, its fix,
 the test or run that covers it and the state of that test.
 
 1. Findings
@@ -259,6 +263,20 @@ The findings and their coverage are listed in the table below.
      - crossings run on the schematic and on the extracted core; on the
        extracted core the lower-trip delay misses only at ss, 105 C with high
        passives (163.5 ns at 4.5 V, 155.5 ns at 5.5 V), listed open
+   * - G1
+     - The reference's start-up kick node is recharged only by leakage, so
+       with the core stopped at VIN 5.0 V it settles at 2.44 V with the
+       default gmin and at 0.19 V with gmin at 1e-16, and a stalled core may
+       never restart.
+     - Serious
+     - A tenth-size copy of the core's NMOS current, cascoded by ncas, holds
+       the start node at ground while the core runs; with the core at zero a
+       chain of PMOS diodes lifts it and two small NMOS pull pgate and VBPC
+       down. The pull devices carry no current once the core runs, and the
+       chain draws 13.7 nA at worst (design note 42).
+     - project row restart_from_zero (restart bench, gmin 1e-15), and the
+       planted fault startup_leakage_kick that restores the earlier start-up
+     - CIRUN_G1
    * - G2
      - Nothing powers down with DIM low, and the iq bench gives 51.8 uA at tt
        and 65.4 uA and 69.4 uA at ss_hot and ff_hot.
@@ -267,29 +285,85 @@ The findings and their coverage are listed in the table below.
        comparator's tails, replica and gain node once both enables have been
        low for 20 us to 60 us, and holds DRV_EN from the drive buffer until
        the wake delay ends.
-     - quiescent_corners, standby_wake and standby_runts rows
-     - met on the schematic comparator at every corner of the lock: 10.7 uA
-       to 21.2 uA, wake 0.25 us to 1.01 us, no runt (commit 7b22b53); the
-       drawn comparator does not follow yet
+     - project rows quiescent_corners, standby_wake and standby_runts
+     - CIRUN_G2
    * - G3
      - HYS goes 0.33 V above VIN and 0.29 V below ground at ff_hot because
        the sel_comp edge couples through the long-L HYS NAND.
      - Serious
      - Short-L NAND and dummy driver, each followed by a poly resistor into
-       the M10 or dummy gate.
-     - gate_overshoot row
-     - met on the schematic comparator at every corner of the lock at 4.5 V
-       and 5.5 V, 43.9 mV to 61.9 mV (commit 7b22b53)
+       the M10 or dummy gate. The lighter select nodes then took kicks from
+       their wiring, which gate capacitors and shielded select tracks remove
+       (design notes 52, 63 and 65).
+     - project row gate_overshoot (delay bench, VIN 4.5 V and 5.5 V)
+     - CIRUN_G3
+   * - G4
+     - The lower-trip delay at ss, 105 C with high passives is spread over the
+       chain, and the ISNS pole and the output chain's wiring cost about 34 ns
+       and 45 ns of the 163.5 ns.
+     - Moderate
+     - Not in this step. The ISNS pole is cancelled and the output chain
+       redrawn with the faster trips of the analog dimming step.
+     - delay and delay_lower rows, crossing runs
+     - open; CROSS_G4
    * - G5
      - The gain-stage tail is in triode with COMP high, the stage-2 tail
        cascode has 0.25 V against a VDSAT of 0.52 V at ss_hot, and the
        reference's core cascode keeps 16 mV.
      - Moderate
-     - The gain-stage tail copies a diode of its own, and the stage-2 tail
-       has a switch in place of its cascode.
-     - make headroom, table in design note 55
-     - sensor and comparator at least 66 mV at every corner; the reference's
-       core cascode still 16 mV at ss_hot, open
+     - The gain-stage tail copies a diode of its own, the stage-2 tail has a
+       switch in place of its cascode, and the reference's VBPC diode is
+       wider.
+     - make headroom at ss_hot and ff_cold, table in design note 55
+     - met: every tail and cascode at least 64 mV over VDSAT at ss_hot and
+       ff_cold (xn3t at ff_cold) on the schematics of commit b316eec. The
+       cascode of the VBN diode branch (xmnc_vbn) runs in triode by design
+       and is not a tail
+   * - G6
+     - Every tap ring and bar of the drawn core reaches metal through one
+       contact over thin li1, and sensor_output extracts with an untied
+       substrate.
+     - Serious for integration
+     - Every ring and bar is strapped in metal1 with an mcon every 0.5 um, and
+       sensor_output has a substrate ring on a new GND port. The layout script
+       prints the contacts of each ring.
+     - DRC and LVS of the core configuration, the contact counts in
+       build/layout/core.log
+     - CIRUN_G6
+   * - G7
+     - M10's loop wiring adds 82 ohm on the MID side and 62 ohm on the ground
+       side, which the C-only extraction leaves out.
+     - Moderate
+     - M10 and its dummy stand over R5's heads with direct metal1 straps.
+     - one RC extraction outside CI (make m10_loop), design note 57
+     - met: 14.0 ohm and 11.9 ohm, 25.9 ohm in all (make m10_loop at commit
+       7ac978d)
+   * - G8
+     - The hys_b spine beside pre_ref couples 8.27 fF onto it against 0.27 fF
+       onto pre_sense.
+     - Moderate
+     - pre_sense and pre_ref stand side by side between the GND and VBP
+       spines, and HYS and hys_b end at the switch.
+     - trip_match and offset_sigma rows, couplings in design notes 58 and 63
+     - met: hys_b 0.26 fF onto pre_ref and 0.13 fF onto pre_sense at commit
+       7ac978d; every select net under 0.3 fF onto either at commit bba05a6;
+       CIRUN_G8
+   * - B1
+     - On a slow VIN ramp DRV follows VIN from about 1 V while the bias is
+       off, and a reference that failed to start would leave the switch on.
+     - Serious
+     - The lockout vin_monitor holds DRV low below its threshold, defaults
+       low wherever its own bias has not started and has a floor from the
+       bias.
+     - project rows uvlo_pulses and uvlo_floor
+     - CIRUN_B1
+   * - B2
+     - An open LED holds the switch on, because the sense current is zero.
+     - Note
+     - None in the IP. The datasheet states that there is no open-LED flag
+       and that the board clamps the LED terminals.
+     - datasheet, board notes
+     - datasheet section 9.3
    * - D1
      - The delay bench would start in standby, and at ss_cold and 4.5 V a
        0.79 us wake pushes DRV's rise past its 12 us window.
@@ -297,14 +371,44 @@ The findings and their coverage are listed in the table below.
      - FORCE_EN holds the IP out of standby through the delay bench's
        operating point and falls as DRV_EN rises.
      - delay and delay_lower rows
-     - met on the schematic comparator, DRV rises at 9.13 us at ss_cold and
-       4.5 V (td_low 87.4 ns)
+     - CIRUN_D1
+   * - D2
+     - restart_from_zero as first written could not fail: with uic VIN steps
+       and kicks the core, and a core that never starts is within 5 % of its
+       own leakage current.
+     - Serious
+     - The restart bench holds ngate and ncas at GND by .ic through the
+       operating point with VIN static, compares the current with a separate
+       running operating point, and reads the run's length when the core never
+       comes within 5 %.
+     - restart_from_zero, planted fault startup_leakage_kick
+     - CIRUN_D2
+   * - D3
+     - A threshold from the bias is PTAT and one from a VGS moves about 0.5 V,
+       and a threshold from REF alone opens at low VIN while REF rises.
+     - Serious
+     - The threshold is VIN/20 against REF with a switched hysteresis
+       segment, and a coarse floor from the bias (2.0 V to 2.9 V) holds VIN_OK
+       low below it.
+     - project rows uvlo_rise, uvlo_hysteresis, uvlo_pulses and uvlo_floor,
+       planted fault vin_monitor_hysteresis_dropped
+     - CIRUN_D3
    * - D5
      - Standby on every DIM fall would wake the sensor against a full-scale
        sense drop, and the wake rows used an empty inductor.
      - Serious
      - Standby begins only after the timer, which outlasts the drain, and the
        wake bench runs DIM-low gaps of 0.2, 1 and 5 us with current flowing.
-     - standby_runts row
-     - met on the schematic comparator at every corner; the DIM glitch and
-       VIN dip board cases are not rerun here
+     - standby_runts row, the DIM glitch and VIN dip board cases
+     - CIRUN_D5; board cases in doc/board_cases.rst (make board_cases at
+       commit e293a86): the 100 ns DIM glitch gives a 98.2 ns DRV gap with no
+       runt and 0.9963 A after it, and the four VIN dips give no DRV rise
+       while VIN_OK is low, no runt and a peak of 1.051 A after the return
+   * - Board
+     - The review's other board cases held: LED shorted through 10 mohm, LED
+       reconnected after an open, VIN from 0 to 5.0 V in 1 ms, random TCK and
+       TM edges with DIM high.
+     - Note
+     - None needed.
+     - found sound in the review's runs on the extracted core; not rerun here
+     - sound in the review's runs

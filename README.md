@@ -96,7 +96,7 @@ The tests are the project's pytest suite, the whole `signoff run` on every confi
 
     make check
 
-While designing, one bench at one corner is run by `make sim BENCH=delay CORNER=ss_cold`. The layout is drawn by `make layout`, and `make crossings` runs the short benches at the crossings outside CI and writes `doc/crossings.rst`. `make dimming` measures the minimum DIM-high time at every corner and the PWM dimming curve outside CI, and writes `doc/dimming.rst` with `doc/plots/dimming.png`. `make records` runs the model bench at the five corners of the lock and at the typical process over temperature, three runs at a time outside CI, and writes the model's datasheet curves and tables to `doc/records.rst` and `doc/plots/`. `make mismatch` gives the trips' midpoint and hysteresis over the 30 mismatch samples, and `make delay_terms` regenerates the production tester's delay terms (`model/delay_terms.toml`) from the model at tt after a change to the circuit or the board. `make logic` runs the controller's self-checking testbench and reset test in Icarus. `make headroom CORNER=ss_hot` prints VDS, VDSAT and their difference for every tail and cascode of the reference, the sensor and the comparator in both comparator states, on the schematics, outside CI. The results table below is written by `python3 -m dip_led_current_sense.results` from a run's `spec/values.csv`, which also writes `doc/characteristics.rst` for the datasheet. The test controller is taken through the stock OpenROAD flow on sky130_fd_sc_hd by `make flow`, which is also the sign-off bench `flow`. It prints the worst setup and hold slack over the slow and fast Liberty corners with a 5 % derate, and the detailed router's violations.
+While designing, one bench at one corner is run by `make sim BENCH=delay CORNER=ss_cold`. The layout is drawn by `make layout`, and `make crossings` runs the short benches at the crossings outside CI and writes `doc/crossings.rst`. `make dimming` measures the minimum DIM-high time at every corner and the PWM dimming curve outside CI, and writes `doc/dimming.rst` with `doc/plots/dimming.png`. `make records` runs the model bench at the five corners of the lock and at the typical process over temperature, three runs at a time outside CI, and writes the model's datasheet curves and tables to `doc/records.rst` and `doc/plots/`. `make mismatch` gives the trips' midpoint and hysteresis over the 30 mismatch samples, and `make delay_terms` regenerates the production tester's delay terms (`model/delay_terms.toml`) from the model at tt after a change to the circuit or the board. `make logic` runs the controller's self-checking testbench and reset test in Icarus. `make board_cases` runs the 100 ns DIM glitch and the VIN dips to 2.5 V and 1.0 V on the whole converter at tt outside CI and writes `doc/board_cases.rst`, and `make uvlo_plot` draws VIN, VIN_OK and DRV on the lockout's slow ramp into `doc/plots/uvlo_tt.png`. `make headroom CORNER=ss_hot` prints VDS, VDSAT and their difference for every tail and cascode of the reference, the sensor and the comparator in both comparator states, on the schematics, outside CI. The results table below is written by `python3 -m dip_led_current_sense.results` from a run's `spec/values.csv`, which also writes `doc/characteristics.rst` for the datasheet. The test controller is taken through the stock OpenROAD flow on sky130_fd_sc_hd by `make flow`, which is also the sign-off bench `flow`. It prints the worst setup and hold slack over the slow and fast Liberty corners with a 5 % derate, and the detailed router's violations.
 
 ## 4. Tools
 
