@@ -27,7 +27,7 @@ vdrv_en    DRV_EN_SOURCE    0 dc 0 pwl(0 0 1n 0 3n {vdd18}
 +          2.5u {vdd18}   2.502u 0  2.7u 0    2.702u {vdd18}
 +          10u {vdd18}  10.002u 0 11u 0     11.002u {vdd18}
 +          18u {vdd18}  18.002u 0 23u 0     23.002u {vdd18}
-+          32u {vdd18}  32.002u 0 107u 0    107.002u {vdd18})
++          32u {vdd18}  32.002u 0 137u 0    137.002u {vdd18})
 * FORCE_EN holds the IP out of standby through the operating point, where
 * the switch is off and the held current flows back to VIN, and lets go
 * as DRV_EN rises. FORCE_VAL holds M10 on, as COMP does below the trip.
@@ -53,7 +53,7 @@ ihold    SW VIN pwl(0 0.935 10n 0)
 save v(drv) v(drv_en) v(half) v(vin) v(cs) v(xdut.run) v(xdut.isns)
 * The step is held to 2 ns, as in the delay deck. With 5 ns the solver
 * stalled at the first switch turn-off at ff_cold.
-tran 2n 111u 0 2n
+tran 2n 141u 0 2n
 let sense = v(vin) - v(cs)
 
 * standby entry after the long DIM-low
@@ -67,8 +67,8 @@ let standby_sense_mv = standby_sense*1e3
 * wake-up: DIM rise to the first DRV rise
 let dim_rise = -1
 let drv_rise = -1
-meas tran dim_rise when v(drv_en)=0.9 rise=1 from=106u
-meas tran drv_rise when v(drv)=v(half) rise=1 from=106u
+meas tran dim_rise when v(drv_en)=0.9 rise=1 from=136u
+meas tran drv_rise when v(drv)=v(half) rise=1 from=136u
 let wake_us = (drv_rise - dim_rise)*1e6
 
 * runts: DRV pulses shorter than 100 ns through a tenth of VIN. DRV
@@ -95,7 +95,7 @@ end
 
 * Each figure needs its measure, standby before the wake, and a DRV
 * pulse in every DIM-high stretch.
-if standby_at > 32u & standby_at < 106u & dim_rise > 106u & drv_rise > dim_rise & edges >= 4
+if standby_at > 32u & standby_at < 136u & dim_rise > 136u & drv_rise > dim_rise & edges >= 4
   print standby_us standby_sense_mv wake_us runts
 end
 .endc

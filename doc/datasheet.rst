@@ -213,8 +213,9 @@ The board cases are in doc/board_cases.rst (``make board_cases``).
 4.5 Standby
 -----------
 
-Once DRV_EN and FORCE_EN have both been low for 20 us to 60 us, which is
-longer than the inductor takes to drain, the sensor's sink cascodes and the
+Once DRV_EN and FORCE_EN have both been low for 20 us to 60 us at the
+corners of the lock (74 us at ss, -40 C, 5.5 V), which is longer than the
+inductor takes to drain, the sensor's sink cascodes and the
 comparator's tails, threshold replica and gain node are switched off. The
 reference, the lockout, the VDD18 monitor and the level shifters stay on, and
 the quiescent current falls to the figures of the table above. A shorter

@@ -1024,3 +1024,15 @@ With both changes, a scratch copy of the delay bench at ss_cold and 4.5 V on
 commit 18b994f that saves the select nodes gave DRV_EN_RUN 54.0 mV below
 ground, RUN 25.7 mV above VIN and every select node and COMP within 17 mV of
 the rails (gate_overshoot 47.3 mV, from a node of the row other than COMP).
+
+66. Wake bench window at ss, -40 C, 5.5 V
+=========================================
+
+The standby timer runs down with a copy of the sink bias and its detector
+sits near 0.4 VIN, so it is longest at the slow cold corners and at the high
+supply. In make crossings at commit 18b994f the wake bench at ss, -40 C and
+VIN 5.5 V entered standby 74.2 us after DIM fell, after the bench's DIM rise
+at 74 us, and gave no figure. The long DIM-low of the bench now lasts 105 us.
+The same crossing then gave a wake of 1.12 us with no runt, and ss_cold of the
+lock 1.01 us, with standby 60.3 us after the DIM fall (scratch runs of the
+changed deck on commit 18b994f).

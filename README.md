@@ -23,7 +23,7 @@ dip_led_current_sense is the hysteretic current-sense and control IP of a 5 V bu
  TCK TM RSTN DIM ──> test_controller (SystemVerilog, VDD18)
 ```
 
-DRV is COMP and DRV_EN and VIN_OK. The lockout `vin_monitor` compares VIN/20 with REF, so VIN_OK rises near 4.2 V and falls about 0.3 V lower. It stays low wherever its own bias has not started and below a floor of 2.0 V to 2.9 V taken from the bias, so a REF that is still rising cannot open it at low VIN; with REF absent the comparator holds COMP low. Once DRV_EN and FORCE_EN have both been low for 20 us to 60 us (longer than the inductor takes to drain), `standby_control` turns off the sensor's sinks and the comparator's tails, threshold replica and gain node, and holds DRV low through the wake-up when DIM rises again. The reference, the lockout, the VDD18 monitor and the level shifters stay on. The reference's start-up senses the core's own current and pulls the core up whenever it is low, without resting on leakage.
+DRV is COMP and DRV_EN and VIN_OK. The lockout `vin_monitor` compares VIN/20 with REF, so VIN_OK rises near 4.2 V and falls about 0.3 V lower. It stays low wherever its own bias has not started and below a floor of 2.0 V to 2.9 V taken from the bias, so a REF that is still rising cannot open it at low VIN; with REF absent the comparator holds COMP low. Once DRV_EN and FORCE_EN have both been low for 20 us to 75 us (longer than the inductor takes to drain), `standby_control` turns off the sensor's sinks and the comparator's tails, threshold replica and gain node, and holds DRV low through the wake-up when DIM rises again. The reference, the lockout, the VDD18 monitor and the level shifters stay on. The reference's start-up senses the core's own current and pulls the core up whenever it is low, without resting on leakage.
 
 The pins of the analog top and of the controller are listed below.
 
@@ -35,7 +35,7 @@ The pins of the analog top and of the controller are listed below.
 | REF | analog | input | 210 mV reference (10 kohm source on the bench), also the lockout's threshold |
 | DRV | VIN | output | high turns the switch on; drives the switch driver, 1 pF at most |
 | VDD18 | 1.62 to 1.98 V | supply | controller, level shifter inputs, TESTOUT buffer |
-| DIM | 1.8 V | input | high enables regulation; low holds DRV low, allows test entry and, after 20 us to 60 us, enters standby |
+| DIM | 1.8 V | input | high enables regulation; low holds DRV low, allows test entry and, after 20 us to 75 us, enters standby |
 | TCK | 1.8 V | input | test clock, 10 MHz at most, runs only during test |
 | TM | 1.8 V | input | serial test code, sampled on the rising edge of TCK |
 | RSTN | 1.8 V | input | controller reset, active low, asynchronous |
