@@ -296,9 +296,14 @@ The model's own figures at each corner, its average current against VIN,
 inductance and LED drop, and the trip points against temperature are in
 doc/records.rst (``make records``). The crossings of process, supply,
 temperature and passives that the lock leaves out are in doc/crossings.rst
-(``make crossings``, extracted core). Every row holds there except the
-lower-trip delay at ss, 105 C with high passives (163.5 ns at VIN 4.5 V and
-155.5 ns at 5.5 V, against 150 ns), which stays open.
+(``make crossings`` at commit 18b994f, extracted core). Every row holds there
+except three, which stay open. The lower-trip delay misses 150 ns at ss,
+105 C with high passives (166.7 ns at VIN 4.5 V and 158.7 ns at 5.5 V). With
+REF at 0 V, DRV rose once under VIN 3.6 V at sf, -40 C. The loop bench at ff,
+105 C with low passives and VIN 5.0 V did not finish within its time-out. The
+wake bench gave no figure at ss, -40 C, 5.5 V because standby began after its
+DIM rise; with a longer DIM-low it gives a wake of 1.12 us with no runt
+(design note 66).
 
 7. Mismatch
 ===========
@@ -443,7 +448,12 @@ analog sign-off configuration.
 The items below are open in the sign-off's list and are printed by CI.
 
 - The lower-trip delay misses 150 ns at the crossing ss, 105 C with high
-  passives (163.5 ns at VIN 4.5 V).
+  passives (166.7 ns at VIN 4.5 V).
+- With REF at 0 V, DRV rose once under VIN 3.6 V at the crossing sf, -40 C,
+  VIN 4.5 V. VIN_OK pulsed high for about 10 ns as the lockout's floor
+  released at VIN 2.12 V, while COMP still sat at VIN.
+- The loop bench at the crossing ff, 105 C with low passives and VIN 5.0 V did
+  not finish within 30 minutes.
 - The production test case of a part at 203.0 mV and 183.2 mV is expected to
   fail, but with the delay terms of the circuit as built it is predicted at
   0.9626 A and passes, so the case stays as a listed miss.
