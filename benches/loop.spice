@@ -61,9 +61,10 @@ save v(drv) i(v.xpower.vled) v(eight)
 stop when v(eight) > 0.5
 * DIM is low at the operating point, so the IP starts in standby and the
 * first DRV rise waits for the wake-up, inside the first cycle that the
-* average leaves out. The step is held to 5 ns. With free steps the solver
-* stalled at a switch turn-off 12.2 us into the run at tt and VIN 5.5 V.
-tran 20n 400u 0 5n
+* average leaves out. The step is held to 4 ns. With free steps the solver
+* stalled at a switch turn-off 12.2 us into the run at tt and VIN 5.5 V, and
+* with 5 ns and 10 ns 25 us and about 40 us into the run at ff_hot and 5.0 V.
+tran 20n 400u 0 4n
 set wr_singlescale
 set wr_vecnames
 wrdata loop.txt v(drv) i(v.xpower.vled)

@@ -51,9 +51,10 @@ ihold    SW VIN pwl(0 0.935 10n 0)
 
 .control
 save v(drv) v(drv_en) v(half) v(vin) v(cs) v(xdut.run) v(xdut.isns)
-* The step is held to 2 ns, as in the delay deck. With 5 ns the solver
-* stalled at the first switch turn-off at ff_cold.
-tran 2n 141u 0 2n
+* The step is held to 1 ns. With 5 ns the solver stalled at the first
+* switch turn-off at ff_cold, and with 2 ns it stopped there on a time step
+* too small once the select logic was shielded.
+tran 1n 141u 0 1n
 let sense = v(vin) - v(cs)
 
 * standby entry after the long DIM-low

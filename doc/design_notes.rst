@@ -1036,3 +1036,17 @@ at 74 us, and gave no figure. The long DIM-low of the bench now lasts 105 us.
 The same crossing then gave a wake of 1.12 us with no runt, and ss_cold of the
 lock 1.01 us, with standby 60.3 us after the DIM fall (scratch runs of the
 changed deck on commit 18b994f).
+
+67. Solver stalls in the loop and wake benches after the layout changes
+=======================================================================
+
+The CI run of commit a2acbf5 on a clean clone lost two figures to the solver.
+The loop bench at ff_hot and VIN 5.0 V had not finished after 30 minutes:
+scratch runs of its deck crawled at the switch turn-off 25 us into the run
+with the step held to 5 ns, and about 40 us into it with 10 ns. The same run
+at the crossing ff_hot_lv had timed out in make crossings at commit 18b994f.
+The wake bench at ff_cold stopped on a time step too small at 9.05 us, at
+the switch driver's third stage, with the step held to 2 ns. Neither circuit
+is wrong there; the stalls move with the step limit. The loop deck now holds
+the step to 4 ns, which ran the three supplies at every corner of the lock,
+and the wake deck holds it to 1 ns, which ran ff_cold in 240 s.
