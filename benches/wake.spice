@@ -72,9 +72,11 @@ meas tran dim_rise when v(drv_en)=0.9 rise=1 from=136u
 meas tran drv_rise when v(drv)=v(half) rise=1 from=136u
 let wake_us = (drv_rise - dim_rise)*1e6
 
-* runts: DRV pulses shorter than 100 ns through a tenth of VIN. DRV
-* starts low, so the k-th fall closes the k-th rise. Only edges that
-* exist are measured, since a failed measure would keep its old value.
+* runts: DRV pulses shorter than 100 ns through a tenth of VIN that the IP
+* ends itself, with DRV_EN still high. A pulse cut by a DIM fall just after
+* a trip is DIM's own edge (31 ns at ff_hot, 10 us). DRV starts low, so the
+* k-th fall closes the k-th rise. Only edges that exist are measured, since
+* a failed measure would keep its old value.
 let low_level = 0.1*v(vin)[0]
 let drv_high = v(drv) gt low_level
 let samples = length(drv_high)
@@ -88,7 +90,8 @@ let pulse = 1
 while pulse <= closed
   meas tran rise_at when v(drv)=$&low_level rise=$&pulse
   meas tran fall_at when v(drv)=$&low_level fall=$&pulse
-  if fall_at - rise_at < 100n
+  meas tran enable_at_fall find v(drv_en) at=$&fall_at
+  if fall_at - rise_at < 100n & enable_at_fall > 0.9
     let runts = runts + 1
   end
   let pulse = pulse + 1

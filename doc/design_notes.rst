@@ -1050,3 +1050,13 @@ the switch driver's third stage, with the step held to 2 ns. Neither circuit
 is wrong there; the stalls move with the step limit. The loop deck now holds
 the step to 4 ns, which ran the three supplies at every corner of the lock,
 and the wake deck holds it to 1 ns, which ran ff_cold in 240 s.
+
+68. A DRV pulse cut by DIM counted as a runt
+============================================
+
+With the wake deck's step held to 1 ns, the run at ff_hot on commit 3957c76
+(scratch copy) counted one runt: DRV rose at a lower trip 9.973 us into the
+run, 27 ns before the bench's DIM fall at 10.0 us, and fell with DIM 31 ns
+after it rose. The pulse was cut by DIM's own edge, not made by the wake.
+The wake deck now counts a short pulse only when DRV_EN is still high at
+its fall, so a runt is one that the IP ends by itself.
