@@ -693,41 +693,44 @@ Its margin does not depend on the cascode's size (VBPC plus its threshold
 less the tail node), so the cascode was removed, and the device now serves as
 the stage-2 standby switch. The gain-stage tail of note 29 now copies a
 moderate-inversion diode of its own, fed with 1.5 uA from VBP through a
-cascode on the switched VBPC line. The table below was made by
-`make headroom` on the schematics at commit 7b22b53, and gives for each
-device the worse of the two comparator states (VDS, VDSAT and margin in V).
-Every tail and cascode of the sensor and the comparator keeps at least 66 mV
-(xn3t at ff_cold). The reference's core cascode xmpc_right keeps only 16 mV at
-ss_hot (note 19).
+cascode on the switched VBPC line. At commit 7b22b53 every tail and cascode
+of the sensor and the comparator kept at least 66 mV, but the reference's
+core cascode xmpc_right kept only 16 mV at ss_hot, which the wider VBPC diode
+of note 45 mends. The table below was made by `make headroom` on the
+schematics at commit b316eec, with the reference, the lockout and standby in,
+and gives for each device the worse of the two comparator states (VDS, VDSAT
+and margin in V). Every tail and cascode keeps at least 64 mV (xn3t at
+ff_cold). The cascode of the VBN diode branch (xmnc_vbn) is left out: it
+copies the sink's stack and runs in triode by design.
 
 ==========  ===========  ==========  =====  ======  ===========  =====  ======
 Block       Device       ss_hot VDS  VDSAT  Margin  ff_cold VDS  VDSAT  Margin
 ==========  ===========  ==========  =====  ======  ===========  =====  ======
-reference   xmp_left     1.529       0.933  0.595   0.657        0.453  0.204
-reference   xmpc_left    2.246       0.502  1.744   4.011        0.236  3.775
-reference   xmp_right    1.519       0.933  0.586   0.651        0.453  0.199
-reference   xmpc_right   0.528       0.512  0.016   0.991        0.242  0.749
-reference   xmp_vbn      1.526       0.933  0.593   0.656        0.453  0.203
-reference   xmpc_vbn     1.294       0.505  0.789   3.526        0.237  3.289
-reference   xmp_ncas     3.363       0.933  2.430   4.400        0.453  3.947
-reference   xmp_vbnc     1.105       0.937  0.168   3.506        0.452  3.054
-reference   xmnc_left    0.430       0.080  0.350   0.639        0.042  0.598
-reference   xmnc_right   2.156       0.079  2.077   3.663        0.041  3.622
-reference   xmn_right_a  0.199       0.051  0.147   0.133        0.030  0.103
-reference   xmn_vbp      0.296       0.077  0.219   0.193        0.041  0.152
-reference   xmnc_vbp     2.159       0.079  2.079   3.631        0.041  3.590
-reference   xmn_vbpc     0.295       0.077  0.218   0.193        0.041  0.152
-reference   xmnc_vbpc    0.837       0.080  0.757   3.114        0.041  3.073
-sensor      xmi1c        1.263       0.362  0.901   3.242        0.154  3.088
-sensor      xmi1         1.755       0.773  0.982   0.725        0.362  0.363
-sensor      xmi2c        1.370       0.361  1.009   3.301        0.154  3.147
-sensor      xmi2         1.756       0.773  0.983   0.725        0.362  0.363
-comparator  xp1t         1.585       0.942  0.643   0.679        0.475  0.204
-comparator  xp1c         1.001       0.436  0.565   2.694        0.206  2.488
+reference   xmp_left     1.378       0.934  0.444   0.597        0.453  0.144
+reference   xmpc_left    2.397       0.498  1.899   4.071        0.235  3.836
+reference   xmp_right    1.371       0.934  0.437   0.591        0.453  0.138
+reference   xmpc_right   0.677       0.504  0.173   1.052        0.241  0.811
+reference   xmp_vbn      1.375       0.934  0.441   0.596        0.453  0.143
+reference   xmpc_vbn     1.445       0.501  0.944   3.586        0.236  3.350
+reference   xmp_ncas     3.363       0.934  2.429   4.400        0.453  3.947
+reference   xmp_vbnc     1.103       0.937  0.166   3.505        0.453  3.052
+reference   xmnc_left    0.429       0.080  0.349   0.639        0.042  0.597
+reference   xmnc_right   2.155       0.079  2.076   3.662        0.041  3.621
+reference   xmn_right_a  0.199       0.051  0.148   0.133        0.030  0.103
+reference   xmn_vbp      0.296       0.077  0.219   0.194        0.041  0.153
+reference   xmnc_vbp     2.158       0.079  2.079   3.630        0.041  3.589
+reference   xmn_vbpc     0.296       0.077  0.219   0.194        0.041  0.153
+reference   xmnc_vbpc    1.023       0.080  0.943   3.190        0.041  3.149
+sensor      xmi1c        1.262       0.362  0.900   3.241        0.154  3.087
+sensor      xmi1         1.756       0.773  0.983   0.726        0.362  0.364
+sensor      xmi2c        1.368       0.361  1.007   3.300        0.154  3.146
+sensor      xmi2         1.757       0.773  0.984   0.726        0.362  0.364
+comparator  xp1t         1.434       0.942  0.492   0.619        0.475  0.144
+comparator  xp1c         1.152       0.431  0.721   2.754        0.205  2.549
 comparator  xp2t         1.599       0.942  0.657   3.007        0.475  2.532
-comparator  xp3b         1.651       0.959  0.692   0.715        0.499  0.216
-comparator  xp3bc        2.040       0.461  1.579   3.892        0.221  3.671
-comparator  xn3t         0.288       0.112  0.176   0.128        0.063  0.066
+comparator  xp3b         1.498       0.959  0.539   0.655        0.499  0.156
+comparator  xp3bc        2.192       0.455  1.737   3.951        0.219  3.732
+comparator  xn3t         0.289       0.112  0.177   0.127        0.063  0.064
 ==========  ===========  ==========  =====  ======  ===========  =====  ======
 
 56. Tap rings reached through one contact
