@@ -276,7 +276,8 @@ The findings and their coverage are listed in the table below.
        chain draws 13.7 nA at worst (design note 42).
      - project row restart_from_zero (restart bench, gmin 1e-15), and the
        planted fault startup_leakage_kick that restores the earlier start-up
-     - CIRUN_G1
+     - met: restart_from_zero 0.86 us to 3.48 us at every corner (.ci/run at commit bcd1037); the
+       planted fault startup_leakage_kick is caught by it
    * - G2
      - Nothing powers down with DIM low, and the iq bench gives 51.8 uA at tt
        and 65.4 uA and 69.4 uA at ss_hot and ff_hot.
@@ -286,7 +287,9 @@ The findings and their coverage are listed in the table below.
        low for 20 us to 60 us, and holds DRV_EN from the drive buffer until
        the wake delay ends.
      - project rows quiescent_corners, standby_wake and standby_runts
-     - CIRUN_G2
+     - met at every corner on the extracted core (.ci/run at commit bcd1037):
+       quiescent 11.9 uA to 22.9 uA (16.5 uA at tt), wake 0.25 us to 1.01 us,
+       no runt
    * - G3
      - HYS goes 0.33 V above VIN and 0.29 V below ground at ff_hot because
        the sel_comp edge couples through the long-L HYS NAND.
@@ -296,7 +299,8 @@ The findings and their coverage are listed in the table below.
        their wiring, which gate capacitors and shielded select tracks remove
        (design notes 52, 63 and 65).
      - project row gate_overshoot (delay bench, VIN 4.5 V and 5.5 V)
-     - CIRUN_G3
+     - met: gate_overshoot 23.7 mV to 47.3 mV at every corner (.ci/run at commit bcd1037); select
+       nodes within 23 mV of the rails at ff_hot and ss_cold (design note 63)
    * - G4
      - The lower-trip delay at ss, 105 C with high passives is spread over the
        chain, and the ISNS pole and the output chain's wiring cost about 34 ns
@@ -305,7 +309,9 @@ The findings and their coverage are listed in the table below.
      - Not in this step. The ISNS pole is cancelled and the output chain
        redrawn with the faster trips of the analog dimming step.
      - delay and delay_lower rows, crossing runs
-     - open; CROSS_G4
+     - open; delay_lower met at every corner of the lock (136.3 ns worst, .ci/run at
+       commit bcd1037), missed at ss, 105 C with high passives (166.7 ns, make
+       crossings at commit 18b994f), listed open
    * - G5
      - The gain-stage tail is in triode with COMP high, the stage-2 tail
        cascode has 0.25 V against a VDSAT of 0.52 V at ss_hot, and the
@@ -329,7 +335,8 @@ The findings and their coverage are listed in the table below.
        prints the contacts of each ring.
      - DRC and LVS of the core configuration, the contact counts in
        build/layout/core.log
-     - CIRUN_G6
+     - met: DRC and LVS of the core configuration pass (.ci/run at commit bcd1037), and every ring
+       prints its contacts (104 to 576 mcons a ring)
    * - G7
      - M10's loop wiring adds 82 ohm on the MID side and 62 ohm on the ground
        side, which the C-only extraction leaves out.
@@ -347,7 +354,7 @@ The findings and their coverage are listed in the table below.
      - trip_match and offset_sigma rows, couplings in design notes 58 and 63
      - met: hys_b 0.26 fF onto pre_ref and 0.13 fF onto pre_sense at commit
        7ac978d; every select net under 0.3 fF onto either at commit bba05a6;
-       CIRUN_G8
+       trip_match 0.0023 mV and offset_sigma 1.74 mV (.ci/run at commit bcd1037)
    * - B1
      - On a slow VIN ramp DRV follows VIN from about 1 V while the bias is
        off, and a reference that failed to start would leave the switch on.
@@ -356,7 +363,9 @@ The findings and their coverage are listed in the table below.
        low wherever its own bias has not started and has a floor from the
        bias.
      - project rows uvlo_pulses and uvlo_floor
-     - CIRUN_B1
+     - met: uvlo_pulses and uvlo_floor 0 at every corner (.ci/run at commit bcd1037); one pulse
+       at the crossing sf, -40 C with REF at 0 V (make crossings at commit
+       18b994f), listed open
    * - B2
      - An open LED holds the switch on, because the sense current is zero.
      - Note
@@ -371,7 +380,8 @@ The findings and their coverage are listed in the table below.
      - FORCE_EN holds the IP out of standby through the delay bench's
        operating point and falls as DRV_EN rises.
      - delay and delay_lower rows
-     - CIRUN_D1
+     - met: DRV rises inside the window at every corner, td_ns 103.8 ns to
+       121.5 ns and td_low_ns 121.8 ns to 136.3 ns (.ci/run at commit bcd1037)
    * - D2
      - restart_from_zero as first written could not fail: with uic VIN steps
        and kicks the core, and a core that never starts is within 5 % of its
@@ -382,7 +392,8 @@ The findings and their coverage are listed in the table below.
        running operating point, and reads the run's length when the core never
        comes within 5 %.
      - restart_from_zero, planted fault startup_leakage_kick
-     - CIRUN_D2
+     - met: restart_from_zero at every corner and the fault
+       startup_leakage_kick caught (.ci/run at commit bcd1037)
    * - D3
      - A threshold from the bias is PTAT and one from a VGS moves about 0.5 V,
        and a threshold from REF alone opens at low VIN while REF rises.
@@ -392,7 +403,9 @@ The findings and their coverage are listed in the table below.
        low below it.
      - project rows uvlo_rise, uvlo_hysteresis, uvlo_pulses and uvlo_floor,
        planted fault vin_monitor_hysteresis_dropped
-     - CIRUN_D3
+     - met: rising threshold 4.195 V to 4.216 V, hysteresis 0.291 V to
+       0.315 V, no pulse (.ci/run at commit bcd1037); the fault vin_monitor_hysteresis_dropped is
+       caught by uvlo_hysteresis
    * - D5
      - Standby on every DIM fall would wake the sensor against a full-scale
        sense drop, and the wake rows used an empty inductor.
@@ -400,7 +413,7 @@ The findings and their coverage are listed in the table below.
      - Standby begins only after the timer, which outlasts the drain, and the
        wake bench runs DIM-low gaps of 0.2, 1 and 5 us with current flowing.
      - standby_runts row, the DIM glitch and VIN dip board cases
-     - CIRUN_D5; board cases in doc/board_cases.rst (make board_cases at
+     - met: standby_runts 0 at every corner (.ci/run at commit bcd1037); board cases in doc/board_cases.rst (make board_cases at
        commit e293a86): the 100 ns DIM glitch gives a 98.2 ns DRV gap with no
        runt and 0.9963 A after it, and the four VIN dips give no DRV rise
        while VIN_OK is low, no runt and a peak of 1.051 A after the return

@@ -43,38 +43,49 @@ The pins of the analog top and of the controller are listed below.
 
 ## 2. Results
 
-Every figure below comes from the whole `signoff run signoff/dip_led_current_sense.toml` made by `.ci/run` on a clean clone on 2026-12-22 (commit 391272a), which ended in `SIGNOFF PASS`. In that configuration the sensor and the comparator are simulated from their extracted layouts (capacitance only), and every other block from its schematic; the column Source says so for each row. signoff's own table labels the analog rows "on the schematic" in that run. The model's rows take their parameters only from block runs at the same corner, and model_vs_loop runs the loop deck beside them. The worst value over the corners is given, with the corner where it fell. The table is written by `python3 -m dip_led_current_sense.results` from that run's `spec/values.csv`.
+Every figure below comes from the whole `signoff run signoff/dip_led_current_sense.toml` made by `.ci/run` on a clean clone on 2026-12-23 (commit bcd1037), with a read-only copy of the shared folder beside it and an empty HOME. In that configuration the sensor and the comparator are simulated from their extracted layouts (capacitance only), and every other block from its schematic; the column Source says so for each row. signoff's own table labels the analog rows "on the schematic" in that run. The model's rows take their parameters only from block runs at the same corner, and model_vs_loop runs the loop deck beside them. The worst value over the corners is given, with the corner where it fell. The table is written by `python3 -m dip_led_current_sense.results` from that run's `spec/values.csv`, which also writes the datasheet's tables.
 
 <!-- results: begin -->
 | Row | Figure | Limit | Worst value | At | Range | Status | Source |
 |---|---|---|---|---|---|---|---|
-| iavg | loop.iavg_a | 0.96 to 1.04 A | 0.9941 A | ff_cold, VIN 5.5 V | 0.9941 to 0.9956 A | met | extracted core |
-| iavg_typical | loop.iavg_a | 0.96 to 1.04 A | 0.9954 A | tt, VIN 5.0 V |  | met | extracted core |
-| offset_sigma | trip.vhi_mv | at most 2 mV | 1.207 mV | tt, sigma of 30 samples |  | met | extracted core |
-| hysteresis | testmode.hys_mv | 17 to 23 mV | 19.59 mV | ff_hot | 19.59 to 19.81 mV | met | extracted core |
-| trip_match | testmode.match_mv | at most 1 mV | 0.0022 mV | tt |  | met | extracted core |
-| delay | delay.td_ns | at most 200 ns | 117.6 ns | ss_hot, VIN 5.5 V | 104.5 to 117.6 ns | met | extracted core |
-| startup_bias | startup.bias_err_pct | at most 5 % | 0.1624 % | ss_cold, VIN 4.5 V | 0.004458 to 0.1624 % | met | extracted core |
-| startup_drv | startup.drv_high_us | at most 50 us | 8.08 us | ss_cold, VIN 4.5 V | 6.34 to 8.08 us | met | extracted core |
-| sensor_stability | stability.pm_deg | at least 45 deg | 51.87 deg | ff_hot | 51.87 to 55.76 deg | met | extracted core |
-| quiescent | iq.iq_ua | at most 80 uA | 51.79 uA | tt |  | met | extracted core |
-| quiescent_stretch | iq.iq_ua | at most 40 uA (stretch) | 51.79 uA | tt |  | missed (stretch) | extracted core |
-| model_agreement | model_vs_loop.agreement_pct | at most 1 % | 0.004506 % | tt, VIN 5.0 V |  | met | model against the loop, extracted core |
-| model_error_stretch | model.error_pct | at most 2 % (stretch) | 0.661 % | ff_cold | 0.4928 to 0.661 % | met (stretch) | model, from block runs on the extracted core |
+| iavg | loop.iavg_a | 0.96 to 1.04 A | 0.9951 A | ff_cold, VIN 5.5 V | 0.9951 to 0.9959 A | met | extracted core |
+| iavg_typical | loop.iavg_a | 0.96 to 1.04 A | 0.9957 A | tt, VIN 5.0 V |  | met | extracted core |
+| offset_sigma | trip.vhi_mv | at most 2 mV | 1.744 mV | tt, sigma of 30 samples |  | met | extracted core |
+| hysteresis | testmode.hys_mv | 17 to 23 mV | 19.62 mV | ff_hot | 19.62 to 19.81 mV | met | extracted core |
+| trip_match | testmode.match_mv | at most 1 mV | 0.0023 mV | tt |  | met | extracted core |
+| delay | delay.td_ns | at most 200 ns | 121.5 ns | ss_hot, VIN 5.5 V | 103.8 to 121.5 ns | met | extracted core |
+| startup_bias | startup.bias_err_pct | at most 5 % | 0.2167 % | ss_hot, VIN 4.5 V | 0.006663 to 0.2167 % | met | extracted core |
+| startup_drv | startup.drv_high_us | at most 50 us | 11.13 us | ff_cold, VIN 4.5 V | 10.55 to 11.13 us | met | extracted core |
+| sensor_stability | stability.pm_deg | at least 45 deg | 51.88 deg | ff_hot | 51.88 to 55.82 deg | met | extracted core |
+| quiescent | iq.iq_ua | at most 80 uA | 16.48 uA | tt |  | met | extracted core |
+| quiescent_stretch | iq.iq_ua | at most 40 uA (stretch) | 16.48 uA | tt |  | met (stretch) | extracted core |
+| model_agreement | model_vs_loop.agreement_pct | at most 1 % | 0.004318 % | tt, VIN 5.0 V |  | met | model against the loop, extracted core |
+| model_error_stretch | model.error_pct | at most 2 % (stretch) | 0.5578 % | ff_cold | 0.4626 to 0.5578 % | met (stretch) | model, from block runs on the extracted core |
 | logic_bench | logic.failures | at most 0 | 0 | tt |  | met | RTL in Icarus |
 | logic_reset | logic.unknown_outputs | at most 0 | 0 | tt |  | met | RTL in Icarus |
 | flow_setup_slack | flow.setup_slack_ns | at least 0 ns | 8.659 ns | tt |  | met | routed controller, OpenROAD |
 | flow_hold_slack | flow.hold_slack_ns | at least 0 ns | 0.249 ns | tt |  | met | routed controller, OpenROAD |
 | flow_route_violations | flow.route_violations | at most 0 | 0 | tt |  | met | routed controller, OpenROAD |
-| supply_loss_stop (project) | supply.drv_stop_us | at most 1 us | 0.4762 us | ff_cold | 0.2193 to 0.4762 us | met | extracted core |
+| supply_loss_stop (project) | supply.drv_stop_us | at most 1 us | 0.4763 us | ff_cold | 0.2204 to 0.4763 us | met | extracted core |
 | supply_absent_pulses (project) | supply.drv_pulses | 0 | 0 | tt | 0 to 0 | met | extracted core |
-| delay_lower (project) | delay.td_low_ns | at most 150 ns | 139.1 ns | ss_cold, VIN 4.5 V | 119.1 to 139.1 ns | met | extracted core |
-| model_error (project) | model.error_pct | at most 4 % | 0.661 % | ff_cold | 0.4928 to 0.661 % | met | model, from block runs on the extracted core |
+| delay_lower (project) | delay.td_low_ns | at most 150 ns | 136.3 ns | ss_hot, VIN 4.5 V | 121.8 to 136.3 ns | met | extracted core |
+| gate_overshoot (project) | delay.overshoot_mv | at most 100 mV | 47.32 mV | ss_cold, VIN 4.5 V | 23.74 to 47.32 mV | met | extracted core |
+| model_error (project) | model.error_pct | at most 4 % | 0.5578 % | ff_cold | 0.4626 to 0.5578 % | met | model, from block runs on the extracted core |
 | tester_verdict (project) | tester.verdict | at least 1 | 1 | tt | 1 to 1 | met | tester program on the extracted core |
-| startup_bias_current (project) | startup.bias_ua | 5 to 20 uA | 7.33 uA | ff_cold | 7.33 to 15.65 uA | met | extracted core |
+| startup_bias_current (project) | startup.bias_ua | 5 to 20 uA | 7.325 uA | ff_cold | 7.325 to 15.82 uA | met | extracted core |
+| restart_from_zero (project) | restart.restart_us | at most 20 us | 3.483 us | ff_cold | 0.8603 to 3.483 us | met | reference from its schematic |
+| uvlo_rise (project) | uvlo.rise_v | 4.05 to 4.35 V | 4.216 V | ss_cold | 4.195 to 4.216 V | met | extracted core, lockout from its schematic |
+| uvlo_hysteresis (project) | uvlo.hysteresis_v | 0.2 to 0.45 V | 0.2911 V | ff_hot | 0.2911 to 0.3151 V | met | extracted core, lockout from its schematic |
+| uvlo_pulses (project) | uvlo.pulses | 0 | 0 | tt | 0 to 0 | met | extracted core, lockout from its schematic |
+| uvlo_floor (project) | uvlo.floor_pulses | 0 | 0 | tt | 0 to 0 | met | extracted core, lockout from its schematic |
+| uvlo_stop (project) | brownout.stop_us | at most 2 us | 0.8998 us | ss_cold | 0.6616 to 0.8998 us | met | extracted core, lockout from its schematic |
+| brownout_resume (project) | brownout.resume_us | at most 50 us | 1.53 us | ss_cold | 1.172 to 1.53 us | met | extracted core, lockout from its schematic |
+| quiescent_corners (project) | iq.iq_ua | at most 35 uA | 22.85 uA | ss_hot | 11.94 to 22.85 uA | met | extracted core |
+| standby_wake (project) | wake.wake_us | at most 2 us | 1.008 us | ss_cold | 0.2474 to 1.008 us | met | extracted core |
+| standby_runts (project) | wake.runts | 0 | 0 | tt | 0 to 0 | met | extracted core |
 <!-- results: end -->
 
-The only row missed is the stretch goal of 40 uA on the quiescent current (51.8 uA, against the limit of 80 uA), which gates nothing and stands in `signoff/pending`. The analog configuration `signoff/dip_led_current_sense_core.toml` (DRC, LVS, extraction, one row on each drawn cell and the planted layout fault) also ended in `SIGNOFF PASS` in the same CI run. All four planted faults were caught: the start-up branch kicked to ground (startup_bias), the controller's key matched one bit short (logic_bench), a first-stage comparator load drawn narrow on one side (model_error, at every corner) and the n-well of M3 tied to its drain in the layout (lvs, core configuration). The pytest suite ran 136 tests with one listed miss (the borderline part of the production test, in `signoff/pending`). The crossings outside CI are in `doc/crossings_schematic.rst` (after the repairs, on the schematic) and `doc/crossings.rst` (on the extracted core, `make crossings` at commit f01d796, 12 minutes on 8 cores). Every row holds at every crossing on the extracted core except delay_lower at ss, 105 C with high passives (163.5 ns), which stands in `signoff/pending`. The datasheet is `doc/datasheet.rst`.
+Every row of the specification and of the project is met at every corner of the lock, the stretch goals included (the quiescent current is 16.5 uA at tt in DIM-low standby). Both configurations ended in `SIGNOFF PASS`: the models configuration and the analog configuration `signoff/dip_led_current_sense_core.toml` (DRC, LVS, extraction, one row on each drawn cell and the planted layout fault). All six planted faults were caught: the start-up's pull devices held off (startup_bias), the earlier start-up whose kick rests on leakage (restart_from_zero), the lockout's hysteresis segment dropped (uvlo_hysteresis), the controller's key matched one bit short (logic_bench), a first-stage comparator load drawn narrow on one side (model_error, at every corner) and the n-well of M3 tied to its drain in the layout (lvs, core configuration). The pytest suite ran 141 tests with one listed miss (the borderline part of the production test). The crossings outside CI are in `doc/crossings.rst` (`make crossings` at commit 18b994f, extracted core). Three cases miss there and stand in `signoff/pending`: delay_lower at ss, 105 C with high passives (166.7 ns), one DRV pulse under 3.6 V with REF at 0 V at sf, -40 C, and a loop run that timed out at ff, 105 C with low passives and VIN 5.0 V, before the loop deck's step was held to 4 ns. The DIM glitch and the VIN dips are in `doc/board_cases.rst`, and the PWM dimming runs in `doc/dimming.rst` (t_min 32.5 us at tt, 0.5 us more than before standby). The datasheet is `doc/datasheet.rst`.
 
 The figure below shows the inductor current and DRV at tt and VIN 5.0 V, from `make loop`.
 
@@ -84,7 +95,7 @@ The drawn core (sensor_front, sensor_output and hysteretic_comparator) is shown 
 
 ![Layout of the core](doc/plots/core_layout.png)
 
-The whole `.ci/run` of that clean clone took 630 s of wall time on 8 cores with nothing else running, against the aim of 30 minutes.
+The whole `.ci/run` of that clean clone took 1798 s of wall time on 8 cores, against the aim of 30 minutes, while one `make loop` and one wake run went on beside it. The sign-off of the models configuration took most of it (spec 946 s, the five circuit faults rerun at every corner 782 s).
 
 ## 3. Commands
 
