@@ -2,6 +2,7 @@
 # board_cases.py  board events rerun at tt, outside CI
 # ------------------------------------------------------------
 import argparse
+import json
 import os
 import subprocess
 import sys
@@ -11,6 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .dimming import revision
 from .figures import SWITCH_HIGH_V, SWITCH_LOW_V
 from .measure import MeasurementError, average, edges, format_figures, read_wrdata
 
@@ -38,6 +40,7 @@ def plan():
 
 def simulate(folder, jobs):
     folder.mkdir(parents=True, exist_ok=True)
+    (folder / "runs.json").write_text(json.dumps({"commit": revision()}, indent=1))
 
     def one(name, bench, arguments):
         command = ["signoff", "sim", CONFIG, bench, "--corner", CORNER, *arguments, "-j", "1",
@@ -151,18 +154,12 @@ def describe(name):
     return f"VIN from 5.0 V to {level:.1f} V in 1 us, 50 us there, back over {ramp * 1e6:g} us"
 
 
-def revision():
-    """The commit of the work tree, marked when it has changes."""
+def report(folder, target, command):
     try:
-        commit = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], capture_output=True, text=True,
-                                check=True).stdout.strip()
-        changed = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", "spice", "benches", "layout"]).returncode
-    except (OSError, subprocess.CalledProcessError):
-        return "an unknown commit"
-    return f"commit {commit}" + (" with changes" if changed else "")
-
-
-def report(folder, target, command, commit=None):
+        commit = json.loads((folder / "runs.json").read_text())["commit"]
+    except (OSError, ValueError, KeyError) as error:
+        print(f"board_cases: no commit recorded by the runs: {error}", file=sys.stderr)
+        return 1
     results, failed = {}, {}
     for name in plan():
         try:
@@ -175,7 +172,7 @@ def report(folder, target, command, commit=None):
             "   make board_cases; do not edit.", "",
             "The whole converter was run through the board events that standby and the",
             f"lockout change, at tt on {date.today().isoformat()} by ``{command}`` at",
-            f"{commit or revision()}, outside CI, with the sensor and comparator extracted.",
+            f"commit {commit}, outside CI, with the sensor and comparator extracted.",
             f"DRV edges are read at the switch's threshold ({SWITCH_LOW_V:g} V and {SWITCH_HIGH_V:g} V).", ""]
     for number, (name, figures) in enumerate(results.items(), start=1):
         heading = f"{number}. {describe(name)}"
@@ -207,7 +204,6 @@ def main(argv=None):
     page.add_argument("folder")
     page.add_argument("target")
     page.add_argument("--command", default="make board_cases")
-    page.add_argument("--commit", help="the commit that the runs simulated, when it is not the work tree's")
     figures = sub.add_parser("figures", help="print one run's figures, as the bench's post step")
     figures.add_argument("bench", choices=sorted(BENCHES))
     figures.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
@@ -223,7 +219,7 @@ def main(argv=None):
     if args.step == "simulate":
         codes = simulate(Path(args.folder), args.jobs)
         return 1 if any(codes.values()) else 0
-    return report(Path(args.folder), args.target, args.command, args.commit)
+    return report(Path(args.folder), args.target, args.command)
 
 
 if __name__ == "__main__":
