@@ -186,15 +186,21 @@ runt pulse.
 -------------------------
 
 DRV is COMP and DRV_EN and VIN_OK. The lockout compares VIN/20, from twenty
-equal res_high_po segments, with REF on a PMOS-input comparator, so the
-threshold is as accurate as REF and a resistor ratio. A small segment shorted
-while VIN_OK is low gives the hysteresis. VIN_OK rises near 4.2 V and falls
-about 0.3 V lower, and the lockout draws 1.2 uA to 1.9 uA from VIN. VIN_OK
-stays low wherever the lockout's own bias has not started, and a floor from
-the bias holds it low below 2.0 V to 2.9 V, so a REF that is still rising
-cannot open it at low VIN. With REF absent the comparator holds COMP low, so
-DRV does not pulse either. The thresholds, the stop after a fall of VIN and
-the resume after a brown-out to 1.0 V are given at each corner of the lock
+equal res_high_po segments, with REF on a PMOS-input comparator. The
+comparator's offset is multiplied by 20 at VIN, so mismatch spreads both
+thresholds far more than REF and the divider's ratio do, and the rising
+threshold of a part can come near the 4.5 V bottom of the VIN range. A small
+segment shorted while VIN_OK is low gives the hysteresis. VIN_OK rises near
+4.2 V at nominal and falls about 0.3 V lower, and the lockout draws 1.2 uA to
+1.9 uA from VIN. VIN_OK stays low wherever the lockout's own bias has not
+started, and a floor from the bias holds it low below 2.0 V to 2.9 V, so a REF
+that is still rising cannot open it at low VIN. With REF absent the comparator
+holds COMP low, so DRV does not pulse either. On a 10 mV/us ramp of VIN from
+0 V through the board's 20 mohm and 10 uF this holds at the corners of the
+lock. At the crossings sf, -40 C with high passives (REF at 210 mV and at
+0 V) and fs, 105 C with low passives (REF at 0 V), DRV rose once below the
+falling threshold (section 12). The thresholds, the stop after a fall of VIN
+and the resume after a brown-out to 1.0 V are given at each corner of the lock
 below, from the CI run recorded in the README.
 
 .. include:: supply_modes.rst
@@ -308,30 +314,26 @@ DIM rise; with a longer DIM-low it gives a wake of 1.12 us with no runt
 7. Mismatch
 ===========
 
-With mismatch the two trips move together, because most of the offset comes
-from the sensor pair and the comparator pair, which both trips share. The
-figures below are from 30 fixed-seed mismatch samples of the trip bench at
-tt on the extracted core (``make mismatch`` at commit 7ff3157).
+The sign-off's offset row draws 30 fixed-seed mismatch samples of the trip
+bench at tt on the extracted core and gives the sigma of the upper trip at
+the sense resistor. The figure below is from the CI run recorded in the
+README.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Value
-   * - upper trip, mean and sigma
-     - 209.58 mV, 1.21 mV
-   * - lower trip, mean and sigma
-     - 189.86 mV, 1.11 mV
-   * - midpoint sigma
-     - 1.16 mV (0.58 % of the average current)
-   * - hysteresis sigma
-     - 0.12 mV
-   * - correlation of the trips
-     - 0.998
+   * - upper trip sigma, 30 samples at tt (offset_sigma row)
+     - 1.744 mV
 
-With the worst systematic error of the average current over the corners
-(0.59 % low) the 3 sigma spread of the midpoint gives 2.3 % low, inside the
-4 % limit.
+The lower trip shares the sensor pair and the comparator pair with the upper
+trip, so the midpoint is taken to spread as the upper trip does. Three sigma
+of 1.744 mV is 2.6 % of the 200 mV midpoint. With the worst systematic error
+of the average current over the corners of the lock and the crossings
+(0.53 % low, 0.99469 A at ss, 105 C with high passives and VIN 4.5 V, from
+``make crossings`` at commit 18b994f, whose circuit is the one signed off) it
+gives about 3.1 % low, inside the 4 % limit.
 
 8. Typical curves
 =================
@@ -452,6 +454,15 @@ The items below are open in the sign-off's list and are printed by CI.
 - With REF at 0 V, DRV rose once under VIN 3.6 V at the crossing sf, -40 C,
   VIN 4.5 V. VIN_OK pulsed high for about 10 ns as the lockout's floor
   released at VIN 2.12 V, while COMP still sat at VIN.
+- On a 10 mV/us ramp of VIN from 0 V to 5 V through the board's 20 mohm and
+  10 uF, with the board's power stage, the inductor empty and DIM high through
+  the controller, DRV rose once below the lockout's falling threshold at the
+  crossing sf, -40 C with high passives and VDD18 1.62 V, both with REF at
+  210 mV through 10 kohm (at VIN 2.02 V) and with REF at 0 V, and at the
+  crossing fs, 105 C with low passives and VDD18 1.98 V with REF at 0 V (at
+  VIN 2.75 V). These were single runs of that ramp outside the project's
+  benches, on the circuit signed off at commit bcd1037; no attempt has been
+  made on them.
 - The loop bench at the crossing ff, 105 C with low passives and VIN 5.0 V did
   not finish within 30 minutes.
 - The production test case of a part at 203.0 mV and 183.2 mV is expected to

@@ -230,11 +230,11 @@ The findings and their coverage are listed in the table below.
        midpoint sigma is 1.27 mV and the hysteresis sigma 0.13 mV.
      - Note
      - None needed. With the systematic error, 3 sigma stays inside 4 %.
-     - offset_sigma row, datasheet mismatch figures
-     - offset_sigma 1.21 mV on the extracted core; make mismatch (30 samples,
-       commit 7ff3157) gives a midpoint sigma of 1.16 mV (0.58 %), a
-       hysteresis sigma of 0.12 mV and a correlation of 0.998, in the
-       datasheet
+     - offset_sigma row, datasheet mismatch section
+     - offset_sigma 1.744 mV at tt (.ci/run at commit bcd1037), with its
+       3 sigma estimate in the datasheet; make mismatch (30 samples, commit
+       7ff3157, an older circuit) gave a midpoint sigma of 1.16 mV and a
+       correlation of 0.998 and has not been rerun
    * - C1
      - A weak-inversion multiplier pair cannot feed the bias lines, because
        the sensor's sinks would carry a few nA a square.
@@ -243,7 +243,8 @@ The findings and their coverage are listed in the table below.
        come from strong-inversion diodes on branches mirrored from it, and
        VBN's diode is the sensor's own sink.
      - startup_bias_current, offset_sigma and quiescent rows
-     - met on the extracted core (quiescent 51.8 uA, offset_sigma 1.21 mV)
+     - met on the extracted core: startup_bias_current 7.3 uA to 15.8 uA,
+       quiescent 16.5 uA, offset_sigma 1.744 mV (.ci/run at commit bcd1037)
    * - C2
      - A 20 um M10 is about 140 ohm at ss, 105 C, against 88 ohm with low
        passives.
@@ -365,7 +366,8 @@ The findings and their coverage are listed in the table below.
      - project rows uvlo_pulses and uvlo_floor
      - met: uvlo_pulses and uvlo_floor 0 at every corner (.ci/run at commit bcd1037); one pulse
        at the crossing sf, -40 C with REF at 0 V (make crossings at commit
-       18b994f), listed open
+       18b994f) and three on a 10 mV/us board ramp (row Datasheet), listed
+       open
    * - B2
      - An open LED holds the switch on, because the sense current is zero.
      - Note
@@ -425,3 +427,11 @@ The findings and their coverage are listed in the table below.
      - None needed.
      - found sound in the review's runs on the extracted core; not rerun here
      - sound in the review's runs
+   * - Datasheet
+     - The datasheet overstated the lockout's accuracy under mismatch and its
+       floor at skewed crossings, and gave mismatch figures of an older
+       circuit.
+     - Note
+     - Datasheet sections 4.4, 7 and 12 corrected.
+     - datasheet
+     - three board-ramp pulses listed open

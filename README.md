@@ -23,13 +23,13 @@ dip_led_current_sense is the hysteretic current-sense and control IP of a 5 V bu
  TCK TM RSTN DIM ──> test_controller (SystemVerilog, VDD18)
 ```
 
-DRV is COMP and DRV_EN and VIN_OK. The lockout `vin_monitor` compares VIN/20 with REF, so VIN_OK rises near 4.2 V and falls about 0.3 V lower. It stays low wherever its own bias has not started and below a floor of 2.0 V to 2.9 V taken from the bias, so a REF that is still rising cannot open it at low VIN; with REF absent the comparator holds COMP low. Once DRV_EN and FORCE_EN have both been low for 20 us to 75 us (longer than the inductor takes to drain), `standby_control` turns off the sensor's sinks and the comparator's tails, threshold replica and gain node, and holds DRV low through the wake-up when DIM rises again. The reference, the lockout, the VDD18 monitor and the level shifters stay on. The reference's start-up senses the core's own current and pulls the core up whenever it is low, without resting on leakage.
+DRV is COMP and DRV_EN and VIN_OK. The lockout `vin_monitor` compares VIN/20 with REF, so VIN_OK rises near 4.2 V at nominal, with a wide spread under mismatch, and falls about 0.3 V lower. It stays low wherever its own bias has not started and below a floor of 2.0 V to 2.9 V taken from the bias, so a REF that is still rising cannot open it at low VIN; with REF absent the comparator holds COMP low. On a 10 mV/us ramp of VIN from 0 V through the board's 20 mohm and 10 uF this holds at the corners of the lock. At the crossings sf, -40 C with high passives (REF at 210 mV and at 0 V) and fs, 105 C with low passives (REF at 0 V), DRV rose once below the falling threshold. Once DRV_EN and FORCE_EN have both been low for 20 us to 75 us (longer than the inductor takes to drain), `standby_control` turns off the sensor's sinks and the comparator's tails, threshold replica and gain node, and holds DRV low through the wake-up when DIM rises again. The reference, the lockout, the VDD18 monitor and the level shifters stay on. The reference's start-up senses the core's own current and pulls the core up whenever it is low, without resting on leakage.
 
 The pins of the analog top and of the controller are listed below.
 
 | Pin | Domain | Direction | Function |
 |---|---|---|---|
-| VIN | 4.5 to 5.5 V | supply | supply of every analog block, high end of the sense resistor; DRV is locked out below about 4.2 V rising and 3.9 V falling |
+| VIN | 4.5 to 5.5 V | supply | supply of every analog block, high end of the sense resistor; DRV is locked out below about 4.2 V rising and 3.9 V falling at nominal, with a wide spread under mismatch |
 | CS | VIN | input | low end of the sense resistor |
 | GND | | supply | ground of both domains |
 | REF | analog | input | 210 mV reference (10 kohm source on the bench), also the lockout's threshold |
@@ -85,7 +85,7 @@ Every figure below comes from the whole `signoff run signoff/dip_led_current_sen
 | standby_runts (project) | wake.runts | 0 | 0 | tt | 0 to 0 | met | extracted core |
 <!-- results: end -->
 
-Every row of the specification and of the project is met at every corner of the lock, the stretch goals included (the quiescent current is 16.5 uA at tt in DIM-low standby). Both configurations ended in `SIGNOFF PASS`: the models configuration and the analog configuration `signoff/dip_led_current_sense_core.toml` (DRC, LVS, extraction, one row on each drawn cell and the planted layout fault). All six planted faults were caught: the start-up's pull devices held off (startup_bias), the earlier start-up whose kick rests on leakage (restart_from_zero), the lockout's hysteresis segment dropped (uvlo_hysteresis), the controller's key matched one bit short (logic_bench), a first-stage comparator load drawn narrow on one side (model_error, at every corner) and the n-well of M3 tied to its drain in the layout (lvs, core configuration). The pytest suite ran 141 tests with one listed miss (the borderline part of the production test). The crossings outside CI are in `doc/crossings.rst` (`make crossings` at commit 18b994f, extracted core). Three cases miss there and stand in `signoff/pending`: delay_lower at ss, 105 C with high passives (166.7 ns), one DRV pulse under 3.6 V with REF at 0 V at sf, -40 C, and a loop run that timed out at ff, 105 C with low passives and VIN 5.0 V, before the loop deck's step was held to 4 ns. The DIM glitch and the VIN dips are in `doc/board_cases.rst`, and the PWM dimming runs in `doc/dimming.rst` (t_min 32.5 us at tt, 0.5 us more than before standby). The datasheet is `doc/datasheet.rst`.
+Every row of the specification and of the project is met at every corner of the lock, the stretch goals included (the quiescent current is 16.5 uA at tt in DIM-low standby). Both configurations ended in `SIGNOFF PASS`: the models configuration and the analog configuration `signoff/dip_led_current_sense_core.toml` (DRC, LVS, extraction, one row on each drawn cell and the planted layout fault). All six planted faults were caught: the start-up's pull devices held off (startup_bias), the earlier start-up whose kick rests on leakage (restart_from_zero), the lockout's hysteresis segment dropped (uvlo_hysteresis), the controller's key matched one bit short (logic_bench), a first-stage comparator load drawn narrow on one side (model_error, at every corner) and the n-well of M3 tied to its drain in the layout (lvs, core configuration). The pytest suite ran 141 tests with one listed miss (the borderline part of the production test). The crossings outside CI are in `doc/crossings.rst` (`make crossings` at commit 18b994f, extracted core). Three cases miss there and stand in `signoff/pending`: delay_lower at ss, 105 C with high passives (166.7 ns), one DRV pulse under 3.6 V with REF at 0 V at sf, -40 C, and a loop run that timed out at ff, 105 C with low passives and VIN 5.0 V, before the loop deck's step was held to 4 ns. Single runs of a 10 mV/us ramp of VIN from 0 V to 5 V through the board, outside the project's benches and on the circuit signed off at commit bcd1037, miss three more cases, which stand in `signoff/pending` with no attempt made: DRV rose once below the lockout's falling threshold at sf, -40 C with high passives, with REF at 210 mV (at VIN 2.02 V) and with REF at 0 V, and at fs, 105 C with low passives with REF at 0 V (at VIN 2.75 V). The DIM glitch and the VIN dips are in `doc/board_cases.rst`, and the PWM dimming runs in `doc/dimming.rst` (t_min 32.5 us at tt, 0.5 us more than before standby). The datasheet is `doc/datasheet.rst`.
 
 The figure below shows the inductor current and DRV at tt and VIN 5.0 V, from `make loop`.
 
